@@ -1,6 +1,6 @@
 * salquad_vcm: vcm = vgs of a pair-density nmos plus an rppd drop
 .subckt salquad_vcm vdd vss ib vcm
-XR1 ib nd vss rppd w=0.5u l=44u b=5
+XR1 ib nd vss rppd w=0.5u l=40u b=5
 XM1 nd nd vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.5p as=3.5p pd=24.6u ps=24.6u
 
 * rc filter, 2 pf, holds the reference noise below 1 MHz

@@ -1,0 +1,31 @@
+* salquad_core: ota and current-follower biquad with its output stage
+.subckt salquad_core vdd vss inp inn out vcm t1 t2 t3 ta to cfb vcasp vcasn en_a8 en_lp8 en_bp8 en_bp16 en_hp8
+
+* input ota, ii into x
+XA vdd vss inp inn ta x out en_a8 vcasp vcasn salquad_ota_in
+
+* ota1 integrates n1 onto c2, its x8 copies are never used and park on vcm
+X1 vdd vss n1 vcm t1 n2 vcm vss vss vcasp vcasn salquad_ota
+
+* ota2, low-pass current into x
+X2 vdd vss n2 vcm t2 x out en_lp8 vss vcasp vcasn salquad_ota
+
+* ota3, band-pass current into x, sets q
+X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
+
+* current follower, high-pass current from x onto c1
+XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
+
+* output resistor
+XO vdd vss vcm out to salquad_ota_out
+
+* integrating capacitors, 6 pf each
+XC1 n1 vss cap_cmim w=63.2u l=63.2u
+XC2 n2 vss cap_cmim w=63.2u l=63.2u
+
+* wire loads
+XW1 x vss cparasitic c=20f
+XW2 n1 vss cparasitic c=20f
+XW3 n2 vss cparasitic c=15f
+XW4 out vss cparasitic c=30f
+.ends salquad_core

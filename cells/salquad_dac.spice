@@ -1,0 +1,66 @@
+* salquad_dac: binary tail bank, (f0 code + 3) units, ota3 scaled by (q code + 1) / 4
+.subckt salquad_dac vdd vss ib f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb
+
+* reference: 12 fingers of 1u/4u carry ib, one finger is a unit, ib / 12
+XMR ib ib vss vss sg13_lv_nmos w=12u l=4u ng=12 ad=0.58p as=0.58p pd=31u ps=31u
+
+* q scaling: a pmos copy of ib, quarter steps into the ota3 line nb3
+XMQS pq ib vss vss sg13_lv_nmos w=12u l=4u ng=12 ad=0.58p as=0.58p pd=31u ps=31u
+XMQD pq pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
+XMQF nb3 pq vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMQ0 dq0 pq vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XSQ0 nb3 q_0 dq0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMQ1 dq1 pq vdd vdd sg13_lv_pmos w=2.4u l=4u ng=2 ad=0.35p as=0.7p pd=3.6u ps=6u
+XSQ1 nb3 q_1 dq1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMQ2 dq2 pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
+XSQ2 nb3 q_2 dq2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMR3 nb3 nb3 vss vss sg13_lv_nmos w=10u l=4u ng=10 ad=0.58p as=0.58p pd=25.8u ps=25.8u
+
+* ota1 tail, 3 fixed units keep the core alive at code 0
+XM1F t1 ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM10 d10 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XS10 t1 f0_0 d10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM11 d11 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XS11 t1 f0_1 d11 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM12 d12 ib vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.58p as=0.58p pd=10.3u ps=10.3u
+XS12 t1 f0_2 d12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM13 d13 ib vss vss sg13_lv_nmos w=8u l=4u ng=8 ad=0.58p as=0.58p pd=20.6u ps=20.6u
+XS13 t1 f0_3 d13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM14 d14 ib vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
+XS14 t1 f0_4 d14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* ota2 tail
+XM2F t2 ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM20 d20 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XS20 t2 f0_0 d20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM21 d21 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XS21 t2 f0_1 d21 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM22 d22 ib vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.58p as=0.58p pd=10.3u ps=10.3u
+XS22 t2 f0_2 d22 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM23 d23 ib vss vss sg13_lv_nmos w=8u l=4u ng=8 ad=0.58p as=0.58p pd=20.6u ps=20.6u
+XS23 t2 f0_3 d23 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM24 d24 ib vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
+XS24 t2 f0_4 d24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* ota3 tail, on the q-scaled line
+XM3F t3 nb3 vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM30 d30 nb3 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XS30 t3 f0_0 d30 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM31 d31 nb3 vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XS31 t3 f0_1 d31 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM32 d32 nb3 vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.58p as=0.58p pd=10.3u ps=10.3u
+XS32 t3 f0_2 d32 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM33 d33 nb3 vss vss sg13_lv_nmos w=8u l=4u ng=8 ad=0.58p as=0.58p pd=20.6u ps=20.6u
+XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
+XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* fixed tails: ota_a 21 units, ota_o 200 units for h = 1, cf bias 12 units
+XMA ta ib vss vss sg13_lv_nmos w=21u l=4u ng=21 ad=0.58p as=0.58p pd=54.2u ps=54.2u
+XMO to ib vss vss sg13_lv_nmos w=200u l=4u ng=200 ad=14.5p as=14.5p pd=516u ps=516u
+XMC cfb ib vss vss sg13_lv_nmos w=12u l=4u ng=12 ad=0.58p as=0.58p pd=31u ps=31u
+
+* wire loads
+XC1 ib vss cparasitic c=20f
+XC2 nb3 vss cparasitic c=10f
+.ends salquad_dac
