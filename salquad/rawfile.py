@@ -8,14 +8,14 @@ class RawFileError(ValueError):
 _OPTIONAL_KEYS = ("date", "command", "option", "dimensions")
 
 
-def read(path, plot=None):
+def read(path, plot=None, unique=True):
     """Return {vector name: array} of one plot of an ngspice raw file.
 
     The last plot is returned unless plot names one (case-insensitive).
     Complex plots give complex arrays, except that the scale vector
     (frequency) is returned real when its imaginary part is zero.
     """
-    plots = read_plots(path)
+    plots = read_plots(path, unique)
     if plot is None:
         return plots[-1][1]
     for name, vectors in reversed(plots):
@@ -25,8 +25,12 @@ def read(path, plot=None):
     raise RawFileError(f"{path}: no plot named {plot!r} (found: {names})")
 
 
-def read_plots(path):
-    """Return every plot of a raw file as a list of (plot name, vectors)."""
+def read_plots(path, unique=True):
+    """Return every plot of a raw file as a list of (plot name, vectors).
+
+    ngspice repeats some names in a noise summary. With unique=False a repeated
+    name is kept as name#2, name#3 and so on, otherwise it is an error.
+    """
     with open(path, "rb") as stream:
         data = stream.read()
     if not data:
@@ -38,7 +42,7 @@ def read_plots(path):
         if not data[position:].strip():
             break
         try:
-            header, position = _read_header(data, position)
+            header, position = _read_header(data, position, unique)
             if header["format"] == "binary":
                 values, position = _read_binary(data, position, header)
             else:
@@ -60,7 +64,7 @@ def _next_line(data, position):
     return line, end + 1
 
 
-def _read_header(data, position):
+def _read_header(data, position, unique=True):
     header = {}
     line, position = _next_line(data, position)
     if not line.lower().startswith("title:"):
@@ -84,7 +88,7 @@ def _read_header(data, position):
         elif key == "no. points":
             header["npoints"] = _parse_count(line, value)
         elif key == "variables":
-            header["names"], position = _read_variables(data, position, header, value)
+            header["names"], position = _read_variables(data, position, header, value, unique)
         elif key in ("values", "binary"):
             header["format"] = "ascii" if key == "values" else "binary"
             break
@@ -119,7 +123,7 @@ def _parse_count(line, value):
     return count
 
 
-def _read_variables(data, position, header, first):
+def _read_variables(data, position, header, first, unique=True):
     if "nvars" not in header:
         raise RawFileError("'Variables:' comes before 'No. Variables:'")
     nvars = header["nvars"]
@@ -141,7 +145,13 @@ def _read_variables(data, position, header, first):
             raise RawFileError(f"bad variable line {line!r} (expected index {index})")
         names.append(fields[1].lower())
     if len(set(names)) != len(names):
-        raise RawFileError("duplicate vector names")
+        if unique:
+            raise RawFileError("duplicate vector names")
+        seen = {}
+        for index, name in enumerate(names):
+            seen[name] = seen.get(name, 0) + 1
+            if seen[name] > 1:
+                names[index] = f"{name}#{seen[name]}"
     return names, position
 
 
