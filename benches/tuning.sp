@@ -30,9 +30,7 @@ let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  let f_start = (code + 3) * 12e3
-  let f_stop = (code + 3) * 190e3
-  ac dec 100 $&f_start $&f_stop
+  ac dec 100 30k 8meg
   let mag = vdb(out)
   let last = length(mag) - 1
 

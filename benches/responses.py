@@ -1,0 +1,286 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from salquad import fit, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "cells" / "salquad_core.spice"
+TOP = ROOT / "cells" / "salquad.spice"
+PINS = ROOT / "benches" / "include" / "pins.inc"
+
+MODES = {
+    "lp": {"enlp8": 1},
+    "bp": {"enbp8": 1},
+    "hp": {"enhp8": 1},
+    "bs": {"enlp8": 1, "enhp8": 1},
+    "ap": {"ena8": 1, "enbp8": 1, "enbp16": 1},
+}
+ENABLES = ("ena8", "enlp8", "enbp8", "enbp16", "enhp8")
+
+# instance lines of each ota as the core wires it, with o1 on the held node o
+BLOCKS = {
+    "gm1": "XT vdd 0 ip vcm t1 o ox 0 0 vcasp vcasn salquad_ota",
+    "gm2": "XT vdd 0 ip vcm t2 o ox 0 0 vcasp vcasn salquad_ota",
+    "gm3": "XT vdd 0 ip vcm t3 o ox 0 0 vcasp vcasn salquad_ota",
+    "gma": "XT vdd 0 ip vcm ta o ox 0 vcasp vcasn salquad_ota_in",
+}
+TAILS = ("t1", "t2", "t3", "ta", "to", "cfb")
+BLOCK_FREQ = 1e3
+CAP_FREQ = 1e6
+SWEEP = (20e3, 20e6, 100)
+OUTPUT_GAIN = 8
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header_lines(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def support_lines(tail_used):
+    lines = [
+        f".include {PINS}",
+        "vsup vdd 0 {vdd}",
+        "XB vdd 0 ibd ibv vcasp vcasn salquad_bias",
+        "XV vdd 0 ibv vcm salquad_vcm",
+        "XD vdd 0 ibd f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb salquad_dac",
+    ]
+
+    # idle tails sink into vdd so that their mirrors stay in saturation
+    lines += [f"vidle_{tail} vdd {tail} dc 0" for tail in TAILS if tail != tail_used]
+    return lines
+
+
+def control_lines(analysis, vectors, raw):
+    return [
+        ".control",
+        "save " + " ".join(vectors),
+        analysis,
+        f"write {raw} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
+def block_deck(name, header, netlist):
+    """Deck for one transconductance or capacitance, returned with its raw file name."""
+    raw = f"block_{name}.raw"
+    analysis = f"ac lin 1 {BLOCK_FREQ:g} {BLOCK_FREQ:g}"
+    lines = header_lines(f"Salquad responses: block {name} at the 1 MHz code", header, netlist)
+
+    if name in BLOCKS:
+        tail = BLOCKS[name].split()[5]
+        lines += support_lines(tail)
+        lines += [
+            BLOCKS[name],
+            "ei ir 0 vcm 0 1",
+            "vi ir ip dc 0 ac 1",
+            "eh oh 0 vcm 0 1",
+            "vh oh o dc 0",
+            "vx oh ox dc 0",
+        ]
+        vectors = ["v(ip)", "v(ir)", "i(vh)"]
+    elif name == "gmo":
+        lines += support_lines("to")
+        lines += [
+            "XT vdd 0 vcm o to salquad_ota_out",
+            "eh oh 0 vcm 0 1",
+            "vh oh o dc 0 ac 1",
+        ]
+        vectors = ["v(o)", "i(vh)"]
+    elif name in ("c1", "c2"):
+        width, length = capacitor_size(name)
+        analysis = f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}"
+        lines += support_lines(None)
+        lines += [
+            f"XT o 0 cap_cmim w={width}u l={length}u",
+            "eh oh 0 vcm 0 1",
+            "vh oh o dc 0 ac 1",
+        ]
+        vectors = ["v(o)", "i(vh)"]
+    else:
+        raise ValueError(f"unknown block {name!r}")
+
+    return lines + control_lines(analysis, vectors, raw), raw, vectors
+
+
+def capacitor_size(name):
+    node = {"c1": "n1", "c2": "n2"}[name]
+    for line in CORE.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[1] == node and fields[3] == "cap_cmim":
+            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            return (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
+    raise BenchError(f"{CORE}: no cap_cmim on {node}")
+
+
+def circuit_deck(mode, header, netlist):
+    raw = f"circuit_{mode}.raw"
+    start, stop, per_decade = SWEEP
+    enables = {name: MODES[mode].get(name, 0) for name in ENABLES}
+    lines = header_lines(f"Salquad responses: {mode} mode at the 1 MHz code", header, netlist)
+    lines += [
+        f".include {CORE}",
+        f".include {TOP}",
+        f".include {PINS}",
+        ".param " + " ".join(f"{name}={value}" for name, value in enables.items()),
+        "",
+        "vsup vdd 0 {vdd}",
+        "XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 "
+        "en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad",
+        "ep dp 0 vcm 0 1",
+        "vp dp dps dc 0 ac 0.5",
+        "XRP dps inp 0 rppd w=2u l=7.3u",
+        "en dn 0 vcm 0 1",
+        "vn dn dns dc 0 ac -0.5",
+        "XRN dns inn 0 rppd w=2u l=7.3u",
+        "XCL out 0 cap_cmim w=36.5u l=36.5u",
+    ]
+    analysis = f"ac dec {per_decade} {start:g} {stop:g}"
+    vectors = ["v(out)", "v(inp)", "v(inn)"]
+    return lines + control_lines(analysis, vectors, raw), raw, vectors
+
+
+def run_deck(lines, raw, vectors, folder):
+    """Run one deck in ngspice and return the named vectors of its raw file."""
+    name = Path(raw).stem
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    raw = Path(folder) / raw
+    if raw.exists():
+        raw.unlink()
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    check_log(log, result.returncode, name)
+    return read_vectors(raw, vectors)
+
+
+def check_log(log, returncode, name):
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with status {returncode}")
+    found = ERROR_LINE.search(log)
+    if found:
+        line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.start())]
+        raise BenchError(f"{name}: ngspice reports {line.strip()!r}")
+
+
+def read_vectors(path, names):
+    """Read an ac raw file and return its frequency and the named vectors."""
+    if not Path(path).exists():
+        raise BenchError(f"{path}: ngspice wrote no raw file")
+    try:
+        vectors = rawfile.read(path)
+    except rawfile.RawFileError as error:
+        raise BenchError(str(error)) from None
+    wanted = ["frequency"] + [name.lower() for name in names]
+    missing = [name for name in wanted if name not in vectors]
+    if missing:
+        raise BenchError(f"{path}: no vector {', '.join(missing)}")
+    if vectors["frequency"].size == 0:
+        raise BenchError(f"{path}: no points")
+    return {name: vectors[name] for name in wanted}
+
+
+def block_value(name, vectors):
+    """Transconductance in S, or capacitance in F, from a block run."""
+    current = vectors["i(vh)"][0]
+    if name in BLOCKS:
+        drive = vectors["v(ip)"][0] - vectors["v(ir)"][0]
+    else:
+        drive = vectors["v(o)"][0]
+    if drive == 0 or current == 0:
+        raise BenchError(f"block {name}: zero drive or zero current")
+    admittance = abs(current / drive)
+    if name in ("c1", "c2"):
+        return admittance / (2 * math.pi * vectors["frequency"][0])
+    return admittance
+
+
+def predict(gm1, gm2, gm3, gma, gmo, c1, c2):
+    """f0 (Hz), Q and passband gain from the published equation (12)."""
+    w0 = math.sqrt(gm1 * gm2 / (c1 * c2))
+    q = math.sqrt(c1 * gm1 * gm2 / c2) / gm3
+    return {"f0": w0 / (2 * math.pi), "q": q, "h": OUTPUT_GAIN * gma / gmo}
+
+
+def compare(measured, predicted):
+    """Deviations in percent of each fitted f0, q and |h| from the prediction, and the worst."""
+    if not measured:
+        raise ValueError("no responses to compare")
+    deviations = {}
+    for mode, values in measured.items():
+        row = {}
+        for key in ("f0", "q", "h"):
+            expected = predicted[key]
+            value = abs(values[key]) if key == "h" else values[key]
+            if not (math.isfinite(value) and math.isfinite(expected)) or expected == 0:
+                raise ValueError(f"{mode} {key}: cannot compare {value!r} with {expected!r}")
+            row[key] = abs(value / expected - 1) * 100
+        deviations[mode] = row
+    worst = max(value for row in deviations.values() for value in row.values())
+    return deviations, worst
+
+
+def response(mode, vectors):
+    freq = np.real(vectors["frequency"])
+    h = vectors["v(out)"] / (vectors["v(inp)"] - vectors["v(inn)"])
+    try:
+        f0, q, gain = fit.fit_biquad(freq, h, mode)
+    except ValueError as error:
+        raise BenchError(f"{mode}: {error}") from None
+    return {"f0": f0, "q": q, "h": gain}
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    for path in (header, netlist, folder):
+        if not Path(path).exists():
+            raise BenchError(f"{path} does not exist")
+
+    # blocks
+    values = {}
+    for name in ("gm1", "gm2", "gm3", "gma", "gmo", "c1", "c2"):
+        values[name] = block_value(name, run_deck(*block_deck(name, header, netlist), folder))
+    predicted = predict(**values)
+
+    for name in ("gm1", "gm2", "gm3", "gma", "gmo"):
+        print(f"{name}_us = {values[name] * 1e6:.4f}")
+    for name in ("c1", "c2"):
+        print(f"{name}_pf = {values[name] * 1e12:.4f}")
+
+    # whole circuit
+    measured = {}
+    for mode in MODES:
+        measured[mode] = response(mode, run_deck(*circuit_deck(mode, header, netlist), folder))
+
+    deviations, worst = compare(measured, predicted)
+    for mode, fitted in measured.items():
+        print(f"{mode}: f0 {fitted['f0'] / 1e6:.3f} MHz (eq. {predicted['f0'] / 1e6:.3f} MHz)"
+              f" q {fitted['q']:.3f} ({predicted['q']:.3f})"
+              f" h {fitted['h']:+.3f} ({predicted['h']:.3f})")
+    print(f"worst_dev_pct = {worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"responses: {error}", file=sys.stderr)
+        sys.exit(1)

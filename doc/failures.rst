@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was designed, with its cause and
+the fix. Figures come from the schematic unless an entry says otherwise, and
+name the bench and corner that gave them.
+
+vcm generator gave 0 V
+----------------------
+
+The first ``salquad_vcm`` took its bias current on port ``ib`` but drew the
+resistor from ``vcm``, so nothing fed the reference and ``vcm`` sat at 0 V in
+an operating point at tt. The current now enters at ``ib``, the top of the
+resistor, and ``vcm`` is taken through a second rppd and the 2 pF cap_cmim,
+which also filters the reference.
+
+No tail current in the first whole-circuit run
+----------------------------------------------
+
+The tail bank's reference diode was drawn on an inner node ``nb`` while the
+bias current arrived on port ``ib``. The supply current was 7.9 uA and every
+pair was off. The diode now sits on ``ib``.
+
+Narrow-width error in the tail bank
+-----------------------------------
+
+With unit devices of 0.5 um against a 5.25 um reference, a 3-unit tail carried
+0.19 uA where 0.35 uA was intended at slow_cold (1.08 V, -40 C), and the
+16-unit bit 81 % of its share. The model's threshold depends on the finger
+width, so the ratio held only at tt. Every device of the bank, the reference
+diodes included, is now built from identical fingers of 1 um by 4 um, and a
+unit is one finger.
+
+Current-follower input sat 0.1 V above vcm
+------------------------------------------
+
+The common-gate PMOS had its body on vdd, and body effect raised its source
+voltage, so X sat at 0.68 V against a vcm of 0.44 V at tt. The device now has
+its own well tied to its source, and its gate bias comes from a wider NMOS
+diode. X sits at 0.57 V with vcm at 0.50 V.
+
+Bias start-up held on
+---------------------
+
+The start-up sense node stayed at 0.2 V after start-up, because the long pull-up
+PMOS was stronger than the sense NMOS at a gate voltage of 0.2 V. The pull-up
+was made 40 um long and the sense device 20 um wide, and the node now falls to
+2 mV once the bias runs.
+
+Q rose with longer mirror devices
+---------------------------------
+
+Doubling the length of the OTA mirror devices for matching and flicker noise
+moved their poles down and raised Q from 0.97 to 1.11 at tt (``ac``). The
+OTA3 line diode in the tail bank has 10 fingers against 12 in the reference,
+so OTA3's tail is 1.2 times the f0 tail at Q code 3. Q is 1.03 at tt.
+
+Band-pass gain 1.5 dB high
+--------------------------
+
+With 168 tail units, OTA_O ran at a higher current density per device than
+the input OTA and gave less transconductance than 8 Gm_a, so H was +1.5 dB at
+tt (``ac``). OTA_O's pair was widened to 84 um and its tail set to 200 units,
+and the peak gain is 0.33 dB.
+
+Output noise against ground
+---------------------------
+
+Measured from ``out`` to ground, the band-pass output noise was 289 uVrms at tt,
+and most of it below 300 kHz came from vcm, which ``out`` follows through
+OTA_O. ``out`` is defined about ``vcm`` and the next stage takes ``vcm`` as its
+reference, so the noise bench now measures ``v(out, vcm)``, which gives
+194 uVrms at tt (``noise``). The noise of the vcm reference itself is still
+larger than its budget and stays open.
+
+Untrimmed f0 spread wider than planned
+--------------------------------------
+
+The plan allowed 0.78 to 1.29 times the tt value. The schematic gives 733 kHz
+at slow_hot and 1359 kHz at fast_cold (``ac``), so fast_cold misses the
+1300 kHz limit. The NMOS beta multiplier carries body effect in its wide
+device, so its current is UT ln K / R and a pair's transconductance is
+ln K / (n² R). The slope factor n moves with process and temperature, and gm R
+varied from 1.52 at slow_hot to 1.72 at fast_cold. The fix planned is a PMOS
+beta multiplier whose wide device has its own well, which removes one factor
+of n. The row stays pending until that is built and run.
+
+A PMOS beta multiplier was tried as the first attempt at this row. Its wide
+device sat in its own well and the copies came from the NMOS line. The spread
+grew to 792 kHz at slow_hot and 1695 kHz at fast_cold (``ac``, no mismatch),
+because the PMOS devices ran in moderate inversion and the ratio of the PMOS
+and NMOS slope factors moved with the corner. The NMOS beta multiplier was put
+back.
