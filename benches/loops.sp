@@ -91,7 +91,7 @@ ipb 0 ng dc 0 ac 0
 
 .control
 set units = degrees
-let bad = 0
+set failed = 0
 
 * operating point of ota_o
 op
@@ -106,7 +106,7 @@ let op_dev_mv = 1e3 * vecmax(op_dev)
 print otao_gm_us otao_ids_ua otao_tail_v op_dev_mv
 if op_dev_mv > 1
   echo "Error: split copy sits $&op_dev_mv mV away from the unchanged circuit"
-  let bad = 1
+  set failed = 1
 end
 
 * output impedance, unchanged against copy
@@ -123,7 +123,7 @@ let otao_rout_kohm = zout[0] / 1e3
 print copy_dev_pct out_pole_mhz otao_rout_kohm
 if copy_dev_pct > 1
   echo "Error: split copy differs from the unchanged circuit by $&copy_dev_pct %"
-  let bad = 1
+  set failed = 1
 end
 alter @iz[acmag] = 0
 alter @izs[acmag] = 0
@@ -131,33 +131,52 @@ alter @izs[acmag] = 0
 * ota_o loop, voltage then current injection
 alter @vpo[acmag] = 1
 ac dec 50 1k 10g
-let tv_o = -v(outs) / v(gate)
+let tv = -v(outs) / v(gate)
 alter @vpo[acmag] = 0
 alter @ipo[acmag] = 1
 ac dec 50 1k 10g
-let ti_o = (1 + i(vpo)) / -i(vpo)
-let t_o = (ac2.tv_o * ti_o - 1) / (ac2.tv_o + ti_o + 2)
-let t_o_db = db(t_o)
-let t_o_ph = cph(t_o)
+let ti = (1 + i(vpo)) / -i(vpo)
+let loop = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = cph(loop)
 alter @ipo[acmag] = 0
-let otao_loop_db = t_o_db[0]
-meas ac f_cross_o when t_o_db=0 fall=1 > /dev/null
-meas ac ph_cross_o find t_o_ph at=f_cross_o > /dev/null
-let pm_otao_deg = 180 + ph_cross_o
-let f_cross_otao_mhz = f_cross_o / 1e6
-print otao_loop_db f_cross_otao_mhz pm_otao_deg
+let otao_loop_db = loop_db[0]
+meas ac f_cross when loop_db=0 fall=1 > /dev/null
+meas ac ph_cross find loop_ph at=f_cross > /dev/null
+let pm_otao_deg = 180 - abs(ph_cross - 360 * floor((ph_cross + 180) / 360))
+let otao_cross_mhz = f_cross / 1e6
+print otao_loop_db otao_cross_mhz pm_otao_deg
 
 * bias loop, same method
 alter @vpb[acmag] = 1
 ac dec 50 1k 10g
-let tv_b = -v(ng) / v(ngs)
+let tv = -v(ng) / v(ngs)
 alter @vpb[acmag] = 0
 alter @ipb[acmag] = 1
 ac dec 50 1k 10g
-let ti_b = (1 + i(vpb)) / -i(vpb)
-let t_b = (ac4.tv_b * ti_b - 1) / (ac4.tv_b + ti_b + 2)
-let t_b_db = db(t_b)
-let t_b_ph = cph(t_b)
-print t_b_db[0] t_b_ph[0]
+let ti = (1 + i(vpb)) / -i(vpb)
+let loop = (ac4.tv * ti - 1) / (ac4.tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = cph(loop)
+alter @ipb[acmag] = 0
+let bias_loop_db = vecmax(loop_db)
+print bias_loop_db
+let pm_deg = ac3.pm_otao_deg
+
+* The beta multiplier is a positive-feedback loop held below unity gain, so it normally has no
+* crossover and sets no phase margin. A crossover would be judged like the ota_o loop.
+if bias_loop_db >= 0
+  meas ac f_cross when loop_db=0 fall=1 > /dev/null
+  meas ac ph_cross find loop_ph at=f_cross > /dev/null
+  let pm_bias_deg = 180 - abs(ph_cross - 360 * floor((ph_cross + 180) / 360))
+  print pm_bias_deg
+  if pm_bias_deg < pm_deg
+    let pm_deg = pm_bias_deg
+  end
+end
+
+if $failed = 0
+  print pm_deg
+end
 .endc
 .end

@@ -34,6 +34,7 @@ TAILS = ("t1", "t2", "t3", "ta", "to", "cfb")
 BLOCK_FREQ = 1e3
 CAP_FREQ = 1e6
 SWEEP = (20e3, 20e6, 100)
+FIT_BAND = (20e3, 5e6)
 OUTPUT_GAIN = 8
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
@@ -234,13 +235,24 @@ def compare(measured, predicted):
 
 
 def response(mode, vectors):
+    """Fitted f0 (Hz), Q and gain constant of out / (inp - inn)."""
     freq = np.real(vectors["frequency"])
     h = vectors["v(out)"] / (vectors["v(inp)"] - vectors["v(inn)"])
+
+    # the x8 copies and the output node add poles near 20 MHz, more than the
+    # fit's one parasitic pole can absorb, so the fit stops at 5 f0
+    band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
     try:
-        f0, q, gain = fit.fit_biquad(freq, h, mode)
+        f0, q, gain = fit.fit_biquad(freq[band], h[band], mode)
     except ValueError as error:
         raise BenchError(f"{mode}: {error}") from None
     return {"f0": f0, "q": q, "h": gain}
+
+
+def summary(mode, fitted, predicted):
+    return (f"{mode}: f0 {fitted['f0'] / 1e6:.3f} MHz (eq. {predicted['f0'] / 1e6:.3f} MHz)"
+            f" q {fitted['q']:.3f} ({predicted['q']:.3f})"
+            f" h {fitted['h']:+.3f} ({predicted['h']:.3f})")
 
 
 def main():
@@ -264,16 +276,22 @@ def main():
     for name in ("c1", "c2"):
         print(f"{name}_pf = {values[name] * 1e12:.4f}")
 
-    # whole circuit
+    # whole circuit, every mode even after a failed fit
     measured = {}
+    failures = []
     for mode in MODES:
-        measured[mode] = response(mode, run_deck(*circuit_deck(mode, header, netlist), folder))
+        vectors = run_deck(*circuit_deck(mode, header, netlist), folder)
+        try:
+            measured[mode] = response(mode, vectors)
+        except BenchError as error:
+            failures.append(str(error))
+            print(f"{mode}: no biquad fit")
+            continue
+        print(summary(mode, measured[mode], predicted))
+    if failures:
+        raise BenchError("; ".join(failures))
 
-    deviations, worst = compare(measured, predicted)
-    for mode, fitted in measured.items():
-        print(f"{mode}: f0 {fitted['f0'] / 1e6:.3f} MHz (eq. {predicted['f0'] / 1e6:.3f} MHz)"
-              f" q {fitted['q']:.3f} ({predicted['q']:.3f})"
-              f" h {fitted['h']:+.3f} ({predicted['h']:.3f})")
+    _, worst = compare(measured, predicted)
     print(f"worst_dev_pct = {worst:.3f}")
     return 0
 

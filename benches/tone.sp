@@ -31,7 +31,9 @@ print f0_khz
 alterparam fsig = $&f0_hz
 reset
 save v(out) v(inp) v(inn)
-tran 4n 36u 0 4n uic
+let tstop = 20e-6 + 16 / f0_hz
+let tstep = 0.004 / f0_hz
+tran $&tstep $&tstop 0 $&tstep uic
 write tone.raw v(out) v(inp) v(inn)
 .endc
 .end

@@ -59,6 +59,7 @@ while code < 32
 end
 
 * codes from 250 khz to 1 mhz
+* the nearest code beyond each end is taken too, so that the whole band is covered.
 let low_code = 0
 let high_code = 31
 let code = 0
