@@ -23,12 +23,13 @@ MODES = {
 }
 ENABLES = ("ena8", "enlp8", "enbp8", "enbp16", "enhp8")
 
-# instance lines of each ota as the core wires it, with o1 on the held node o
-BLOCKS = {
-    "gm1": "XT vdd 0 ip vcm t1 o ox 0 0 vcasp vcasn salquad_ota",
-    "gm2": "XT vdd 0 ip vcm t2 o ox 0 0 vcasp vcasn salquad_ota",
-    "gm3": "XT vdd 0 ip vcm t3 o ox 0 0 vcasp vcasn salquad_ota",
-    "gma": "XT vdd 0 ip vcm ta o ox 0 vcasp vcasn salquad_ota_in",
+# core instance of each block, rebuilt with its o1 on the held node o
+BLOCKS = {"gm1": "X1", "gm2": "X2", "gm3": "X3", "gma": "XA", "gmo": "XO"}
+
+# the x8 segments stay off because they load neither da nor gn at low frequency
+HELD = {
+    "vdd": "vdd", "vss": "0", "inp": "ip", "inn": "vcm", "o1": "o", "ox": "ox",
+    "en8": "0", "en16": "0", "vcasp": "vcasp", "vcasn": "vcasn", "vcm": "vcm", "out": "o",
 }
 TAILS = ("t1", "t2", "t3", "ta", "to", "cfb")
 BLOCK_FREQ = 1e3
@@ -74,16 +75,16 @@ def control_lines(analysis, vectors, raw):
 
 
 def block_deck(name, header, netlist):
-    """Deck for one transconductance or capacitance, returned with its raw file name."""
+    """Deck lines, raw file name and saved vectors for one transconductance or capacitance."""
     raw = f"block_{name}.raw"
     analysis = f"ac lin 1 {BLOCK_FREQ:g} {BLOCK_FREQ:g}"
     lines = header_lines(f"Salquad responses: block {name} at the 1 MHz code", header, netlist)
 
-    if name in BLOCKS:
-        tail = BLOCKS[name].split()[5]
+    if name in BLOCKS and name != "gmo":
+        instance, tail = block_instance(name, netlist)
         lines += support_lines(tail)
         lines += [
-            BLOCKS[name],
+            instance,
             "ei ir 0 vcm 0 1",
             "vi ir ip dc 0 ac 1",
             "eh oh 0 vcm 0 1",
@@ -92,9 +93,10 @@ def block_deck(name, header, netlist):
         ]
         vectors = ["v(ip)", "v(ir)", "i(vh)"]
     elif name == "gmo":
-        lines += support_lines("to")
+        instance, tail = block_instance(name, netlist)
+        lines += support_lines(tail)
         lines += [
-            "XT vdd 0 vcm o to salquad_ota_out",
+            instance,
             "eh oh 0 vcm 0 1",
             "vh oh o dc 0 ac 1",
         ]
@@ -104,7 +106,7 @@ def block_deck(name, header, netlist):
         analysis = f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}"
         lines += support_lines(None)
         lines += [
-            f"XT o 0 cap_cmim w={width}u l={length}u",
+            f"XT o 0 cap_cmim w={width} l={length}",
             "eh oh 0 vcm 0 1",
             "vh oh o dc 0 ac 1",
         ]
@@ -115,13 +117,60 @@ def block_deck(name, header, netlist):
     return lines + control_lines(analysis, vectors, raw), raw, vectors
 
 
+def split_instance(line):
+    """Nodes, cell and parameters of one instance line."""
+    fields = line.split()
+    positional = [field for field in fields[1:] if "=" not in field]
+    params = [field for field in fields[1:] if "=" in field]
+    if len(positional) < 2:
+        raise BenchError(f"cannot read instance line {line!r}")
+    return positional[:-1], positional[-1], params
+
+
+def core_lines():
+    return [line for line in CORE.read_text().splitlines()
+            if line.strip() and line.split()[0][0] in "xX"]
+
+
+def subckt_ports(cell, netlist):
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return [field for field in fields[2:] if "=" not in field]
+    raise BenchError(f"{netlist}: no subcircuit {cell}")
+
+
+def block_instance(name, netlist):
+    """Instance line of one ota as the core wires it, with the tail net it draws from."""
+    for line in core_lines():
+        if line.split()[0].lower() == BLOCKS[name].lower():
+            nodes, cell, params = split_instance(line)
+            break
+    else:
+        raise BenchError(f"{CORE}: no instance {BLOCKS[name]}")
+
+    ports = subckt_ports(cell, netlist)
+    if len(ports) != len(nodes):
+        raise BenchError(f"{BLOCKS[name]}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+    held = []
+    for port, node in zip(ports, nodes):
+        if port == "tail":
+            tail = node
+            held.append(node)
+        elif port in HELD:
+            held.append(HELD[port])
+        else:
+            raise BenchError(f"{cell}: no block node for port {port}")
+    return " ".join(["XT"] + held + [cell] + params), tail
+
+
 def capacitor_size(name):
     node = {"c1": "n1", "c2": "n2"}[name]
-    for line in CORE.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[1] == node and fields[3] == "cap_cmim":
-            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
-            return (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
+    for line in core_lines():
+        nodes, cell, params = split_instance(line)
+        if cell == "cap_cmim" and nodes[0] == node:
+            sizes = dict(param.split("=", 1) for param in params)
+            return sizes["w"], sizes["l"]
     raise BenchError(f"{CORE}: no cap_cmim on {node}")
 
 
@@ -197,9 +246,10 @@ def read_vectors(path, names):
 def block_value(name, vectors):
     """Transconductance in S, or capacitance in F, from a block run."""
     current = vectors["i(vh)"][0]
-    if name in BLOCKS:
+    if name in BLOCKS and name != "gmo":
         drive = vectors["v(ip)"][0] - vectors["v(ir)"][0]
     else:
+        # oh follows vcm, which carries no signal, so v(o) alone is the drive
         drive = vectors["v(o)"][0]
     if drive == 0 or current == 0:
         raise BenchError(f"block {name}: zero drive or zero current")

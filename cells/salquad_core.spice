@@ -11,7 +11,7 @@ X1 vdd vss n1 vcm t1 n2 vcm vss vss vcasp vcasn salquad_ota
 X2 vdd vss n2 vcm t2 x out en_lp8 vss vcasp vcasn salquad_ota
 
 * ota3, band-pass current into x, sets q
-X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
+X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota wpair=12u
 
 * current follower, high-pass current from x onto c1
 XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf

@@ -55,10 +55,23 @@ XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
 XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* fixed tails: ota_a 21 units, ota_o 200 units for h = 1, cf bias 12 units
+* fixed tails: ota_a 21 units, ota_o 200 units for h = 1
 XMA ta ib vss vss sg13_lv_nmos w=21u l=4u ng=21 ad=0.58p as=0.58p pd=54.2u ps=54.2u
 XMO to ib vss vss sg13_lv_nmos w=200u l=4u ng=200 ad=14.5p as=14.5p pd=516u ps=516u
-XMC cfb ib vss vss sg13_lv_nmos w=12u l=4u ng=12 ad=0.58p as=0.58p pd=31u ps=31u
+
+* current-follower bias, an f0 bank too, so that its input pole and output
+* conductance scale with the core and Q does not move with the code
+XM4F cfb ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM40 d40 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XS40 cfb f0_0 d40 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM41 d41 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XS41 cfb f0_1 d41 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM42 d42 ib vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.58p as=0.58p pd=10.3u ps=10.3u
+XS42 cfb f0_2 d42 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM43 d43 ib vss vss sg13_lv_nmos w=8u l=4u ng=8 ad=0.58p as=0.58p pd=20.6u ps=20.6u
+XS43 cfb f0_3 d43 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM44 d44 ib vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
+XS44 cfb f0_4 d44 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * wire loads
 XC1 ib vss cparasitic c=20f

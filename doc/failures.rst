@@ -91,3 +91,18 @@ grew to 792 kHz at slow_hot and 1695 kHz at fast_cold (``ac``, no mismatch),
 because the PMOS devices ran in moderate inversion and the ratio of the PMOS
 and NMOS slope factors moved with the corner. The NMOS beta multiplier was put
 back.
+
+Q moves with the f0 code
+------------------------
+
+The tuning bench gives Q = 0.77 at code 0, 1.03 at code 18 and 1.26 at code 31
+at tt, a shift of 25 % against the 10 % limit (``tuning``, no mismatch). f0 is
+also not linear in the code (197 kHz at code 0, 1356 kHz at code 31), because
+the pairs leave weak inversion at the upper codes. Two attempts were run at
+tt. In the first, the current-follower bias became a fourth f0 bank, so that
+its input pole and output conductance follow the core, and the shift stayed at
+24.9 %. In the second, OTA3's pair was widened to 12 um with its 1.2 times
+tail, so that it runs at the density of OTA1 and OTA2, and the shift fell to
+22.4 %. The remaining shift comes from the mirror poles, whose
+transconductance grows only as the square root of the current at gm/ID 10,
+against an f0 that grows almost linearly. The row stays pending.
