@@ -153,6 +153,7 @@ def block_instance(name, netlist):
     if len(ports) != len(nodes):
         raise BenchError(f"{BLOCKS[name]}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
     held = []
+    tail = None
     for port, node in zip(ports, nodes):
         if port == "tail":
             tail = node

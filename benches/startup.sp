@@ -28,7 +28,7 @@ foreach ramp 10e-6 1e-3
   let tend = $ramp + 60e-6
   let tlate = tend - 10e-6
   let tmax = 50e-9 + $ramp / 5e3
-  save @n.xdut.xd.xmr.nsg13_lv_nmos[ids] v(vcm)
+  save @n.xdut.xd.xmr.nsg13_lv_nmos[ids] v(vcm) v(xdut.xb.su)
   tran 10n $&tend 0 $&tmax uic
 
   let ib = @n.xdut.xd.xmr.nsg13_lv_nmos[ids]
@@ -36,6 +36,10 @@ foreach ramp 10e-6 1e-3
   let last = length(time) - 1
   let ibf = ib[last]
   let vcf = vc[last]
+  let su = v(xdut.xb.su)
+  let su_peak_v = vecmax(su)
+  let su_final_v = su[last]
+  print su_peak_v su_final_v
 
   * a dead bias leaves picoamperes and vcm near zero
   if ibf < 100e-9 or vcf < 0.3

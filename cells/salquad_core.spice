@@ -11,7 +11,7 @@ X1 vdd vss n1 vcm t1 n2 vcm vss vss vcasp vcasn salquad_ota
 X2 vdd vss n2 vcm t2 x out en_lp8 vss vcasp vcasn salquad_ota
 
 * ota3, band-pass current into x, sets q
-X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota wpair=12u
+X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
 
 * current follower, high-pass current from x onto c1
 XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
@@ -19,9 +19,12 @@ XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 * output resistor
 XO vdd vss vcm out to salquad_ota_out
 
-* integrating capacitors, 6 pf each
-XC1 n1 vss cap_cmim w=63.2u l=63.2u
-XC2 n2 vss cap_cmim w=63.2u l=63.2u
+* integrating capacitors, 6 pf each, with a series rppd whose zero cancels
+* the phase lag of the ota and follower mirrors at f0
+XC1 n1 c1 cap_cmim w=63.2u l=63.2u
+XR1 c1 vss vss rppd w=2u l=15.4u
+XC2 n2 c2 cap_cmim w=63.2u l=63.2u
+XR2 c2 vss vss rppd w=2u l=15.4u
 
 * wire loads
 XW1 x vss cparasitic c=20f

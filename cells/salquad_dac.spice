@@ -14,7 +14,7 @@ XMQ1 dq1 pq vdd vdd sg13_lv_pmos w=2.4u l=4u ng=2 ad=0.35p as=0.7p pd=3.6u ps=6u
 XSQ1 nb3 q_1 dq1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMQ2 dq2 pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
 XSQ2 nb3 q_2 dq2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMR3 nb3 nb3 vss vss sg13_lv_nmos w=10u l=4u ng=10 ad=0.58p as=0.58p pd=25.8u ps=25.8u
+XMR3 nb3 nb3 vss vss sg13_lv_nmos w=13u l=4u ng=13 ad=0.58p as=0.58p pd=33.5u ps=33.5u
 
 * ota1 tail, 3 fixed units keep the core alive at code 0
 XM1F t1 ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
@@ -57,7 +57,7 @@ XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 
 * fixed tails: ota_a 21 units, ota_o 200 units for h = 1
 XMA ta ib vss vss sg13_lv_nmos w=21u l=4u ng=21 ad=0.58p as=0.58p pd=54.2u ps=54.2u
-XMO to ib vss vss sg13_lv_nmos w=200u l=4u ng=200 ad=14.5p as=14.5p pd=516u ps=516u
+XMO to ib vss vss sg13_lv_nmos w=147u l=4u ng=147 ad=10.7p as=10.7p pd=380u ps=380u
 
 * current-follower bias, an f0 bank too, so that its input pole and output
 * conductance scale with the core and Q does not move with the code

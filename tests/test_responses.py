@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches.responses import BenchError, block_value, check_log, compare, predict, read_vectors
+from benches.responses import (BenchError, block_instance, block_value, check_log, compare, predict,
+                                read_vectors)
 
 PREDICTED = {"f0": 1.0e6, "q": 1.0, "h": 1.0}
 
@@ -134,3 +136,26 @@ def test_dead_block_raises():
     vectors = {"frequency": np.array([1e3]), "v(o)": np.array([-1.0 + 0j]), "i(vh)": np.array([0j])}
     with pytest.raises(BenchError):
         block_value("gmo", vectors)
+
+
+@pytest.mark.parametrize("name, tail", [("gm1", "t1"), ("gm3", "t3"), ("gma", "ta"), ("gmo", "to")])
+def test_block_holds_o1_and_keeps_tail(tmp_path, name, tail):
+    cells = Path(__file__).parent.parent / "cells"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((cells / f"{cell}.spice").read_text()
+                               for cell in ("salquad_ota", "salquad_ota_in", "salquad_ota_out")))
+    instance, found = block_instance(name, netlist)
+    nodes = instance.split()
+    assert found == tail
+    assert nodes[:3] == ["XT", "vdd", "0"]
+    if name == "gmo":
+        assert nodes[3:6] == ["vcm", "o", "to"]
+    else:
+        assert nodes[3:7] == ["ip", "vcm", tail, "o"]
+
+
+def test_block_with_unknown_port_raises(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt salquad_ota vdd vss inp inn tail o1 ox en8 en16 vcasp vbad\n.ends\n")
+    with pytest.raises(BenchError):
+        block_instance("gm1", netlist)
