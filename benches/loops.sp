@@ -44,9 +44,9 @@ X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
 XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 XO vdd vss vcm out to gate ota_out_split
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
-XR1 c1 vss vss rppd w=2u l=11.5u
+XR1 c1 vss vss rppd w=2u l=30u
 XC2 n2 c2 cap_cmim w=63.2u l=63.2u
-XR2 c2 vss vss rppd w=2u l=11.5u
+XR2 c2 vss vss rppd w=2u l=30u
 XW1 x vss cparasitic c=20f
 XW2 n1 vss cparasitic c=20f
 XW3 n2 vss cparasitic c=15f
@@ -106,7 +106,7 @@ let op_dev[1] = abs(v(vcms) - v(vcm))
 let op_dev[2] = abs(v(xspl.ibd) - v(xdut.ibd))
 let op_dev_mv = 1e3 * vecmax(op_dev)
 print otao_gm_us otao_ids_ua otao_tail_v op_dev_mv
-if op_dev_mv > 1
+if op_dev_mv > 0.01
   echo "Error: split copy sits $&op_dev_mv mV away from the unchanged circuit"
   set failed = 1
 end
@@ -123,7 +123,7 @@ meas ac out_pole when zout=zedge fall=1 > /dev/null
 let out_pole_mhz = out_pole / 1e6
 let otao_rout_kohm = zout[0] / 1e3
 print copy_dev_pct out_pole_mhz otao_rout_kohm
-if copy_dev_pct > 1
+if copy_dev_pct > 0.01
   echo "Error: split copy differs from the unchanged circuit by $&copy_dev_pct %"
   set failed = 1
 end

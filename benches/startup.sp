@@ -20,6 +20,7 @@ let ib_us = vector(2)
 let vcm_us = vector(2)
 let ib_final_ua = vector(2)
 let vcm_final_v = vector(2)
+let su_peak = vector(2)
 let run = 0
 
 foreach ramp 10e-6 1e-3
@@ -37,9 +38,11 @@ foreach ramp 10e-6 1e-3
   let ibf = ib[last]
   let vcf = vc[last]
   let su = v(xdut.xb.su)
-  let su_peak_v = vecmax(su)
-  let su_final_v = su[last]
-  print su_peak_v su_final_v
+  let su_peak[run] = vecmax(su)
+  if su[last] > 0.3
+    echo "Error: start-up still pulling on pg after the $ramp s ramp"
+    set failed = 1
+  end
 
   * a dead bias leaves picoamperes and vcm near zero
   if ibf < 100e-9 or vcf < 0.3
@@ -78,7 +81,8 @@ let vcm_fast_us = vcm_us[0]
 let vcm_slow_us = vcm_us[1]
 let ib_ua = ib_final_ua[0]
 let vcm_v = vcm_final_v[0]
-print ib_fast_us ib_slow_us vcm_fast_us vcm_slow_us ib_ua vcm_v
+let su_peak_v = vecmax(su_peak)
+print ib_fast_us ib_slow_us vcm_fast_us vcm_slow_us ib_ua vcm_v su_peak_v
 let settle_fast_us = settle[0]
 let settle_slow_us = settle[1]
 let settle_us = vecmax(settle)

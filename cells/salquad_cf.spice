@@ -18,16 +18,16 @@ XMCG dcg vg x x sg13_lv_pmos w=11u l=0.5u ng=2 ad=1.6p as=2.4p pd=12.2u ps=15.8u
 
 * nmos mirror input, cascoded
 XMNCD dcg vcasn sd vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMND sd dcg vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMND sd dcg vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * z1, x1
-XMN1 sn1 dcg vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMN1 sn1 dcg vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMNC1 z1 vcasn sn1 vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMP1 pz1 ib vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPC1 z1 vcasp pz1 vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=1.74p pd=9.2u ps=12.0u
 
 * zx, x8, on in high-pass and band-stop
-XMN8 sn8 dcg vss vss sg13_lv_nmos w=2.4u l=1u ng=8 ad=0.35p as=0.44p pd=7.1u ps=7.9u
+XMN8 sn8 dcg vss vss sg13_lv_nmos w=4.8u l=2u ng=8 ad=0.70p as=0.87p pd=11.0u ps=12.6u
 XMNC8 zx cn8 sn8 vss sg13_lv_nmos w=9.6u l=0.5u ng=4 ad=1.39p as=2.09p pd=11.2u ps=14.0u
 XMP8 pz8 ib vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4 ad=1.39p as=2.09p pd=11.2u ps=14.0u
 XMPC8 zx cp8 pz8 vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=9.3p as=9.9p pd=73u ps=78u

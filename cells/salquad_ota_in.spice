@@ -6,28 +6,28 @@ XM1 da inp tail vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.
 XM2 db inn tail vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 
 * cascoded pmos loads, gm/id 10
-XMPA pa da vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPA pa da vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCA da vcasp pa vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMPB pb db vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPB pb db vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCB db vcasp pb vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * side b onto the nmos line
-XMPBN pbn db vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPBN pbn db vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCBN gn vcasp pbn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMNCD gn vcasn sn vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMND sn gn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMND sn gn vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * o1, x1
-XMPA1 pa1 da vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPA1 pa1 da vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCA1 o1 vcasp pa1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMNC1 o1 vcasn sn1 vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMN1 sn1 gn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMN1 sn1 gn vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * ox, x8, on in all-pass
-XMPA8 pa8 da vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=8 ad=0.70p as=0.87p pd=11.0u ps=12.6u
+XMPA8 pa8 da vdd vdd sg13_lv_pmos w=9.6u l=1u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
 XMPCA8 ox cp8 pa8 vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=36.6u ps=41.2u
 XMNC8 ox cn8 sn8 vss sg13_lv_nmos w=9.6u l=0.5u ng=4 ad=1.39p as=2.09p pd=11.2u ps=14.0u
-XMN8 sn8 gn vss vss sg13_lv_nmos w=2.4u l=1u ng=8 ad=0.35p as=0.44p pd=7.1u ps=7.9u
+XMN8 sn8 gn vss vss sg13_lv_nmos w=4.8u l=2u ng=8 ad=0.70p as=0.87p pd=11.0u ps=12.6u
 
 * cascode gate switches
 XSP8 cp8 en8 vcasp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
