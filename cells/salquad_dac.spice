@@ -55,7 +55,7 @@ XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
 XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* fixed tails: ota_a 21 units, ota_o 200 units for h = 1
+* fixed tails: ota_a 21 units, ota_o 147 units for h = 1
 XMA ta ib vss vss sg13_lv_nmos w=21u l=4u ng=21 ad=0.58p as=0.58p pd=54.2u ps=54.2u
 XMO to ib vss vss sg13_lv_nmos w=147u l=4u ng=147 ad=10.7p as=10.7p pd=380u ps=380u
 

@@ -1,7 +1,7 @@
 * salquad_ota: plus-type core ota, dual output, x8 copies gated at their cascodes
 .subckt salquad_ota vdd vss inp inn tail o1 ox en8 en16 vcasp vcasn wpair=10u
 
-* pair, gm/id 25 at 1.5 ua a side, 20 um2 for offset
+* pair, gm/id 25 at 1.65 ua a side, 20 um2 for offset
 XM1 da inp tail vss sg13_lv_nmos w={wpair} l=2u ng=1 ad={0.29u*wpair} as={0.29u*wpair} pd={2*wpair+0.58u} ps={2*wpair+0.58u}
 XM2 db inn tail vss sg13_lv_nmos w={wpair} l=2u ng=1 ad={0.29u*wpair} as={0.29u*wpair} pd={2*wpair+0.58u} ps={2*wpair+0.58u}
 
