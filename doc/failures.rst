@@ -106,3 +106,32 @@ tail, so that it runs at the density of OTA1 and OTA2, and the shift fell to
 22.4 %. The remaining shift comes from the mirror poles, whose
 transconductance grows only as the square root of the current at gm/ID 10,
 against an f0 that grows almost linearly. The row stays pending.
+
+Responses against equation (12)
+-------------------------------
+
+The responses bench fits each of the five responses and compares f0, Q and H
+with equation (12), using the transconductances of block runs at 1 kHz. With
+the mirror lag cancelled by a 2 kohm series rppd and the smaller mirrors, LP
+and AP agreed within 3 %, but the high-pass H was 15 % above 8 Gm_a / Gm_o
+and the fitted f0 of LP and HP differed by 8 % (``responses``, tt). The
+high-pass current is the difference of Ii and the fed-back currents at X, so
+any phase error that the series resistor does not cancel in each path shows
+up in its numerator. Three settings were run: the smaller mirrors with 2 kohm
+(worst 15.2 %), the larger mirrors with 2 kohm (worst 17.6 %) and the larger
+mirrors with 3.9 kohm (band-stop no longer a biquad within 5 % of its peak).
+The smaller mirrors raised the output noise to 319 uVrms at tt and the Q
+spread under mismatch to 6.5 %, so the larger mirrors were kept with 3.9 kohm,
+which gives the best Q over the codes. The row stays pending.
+
+f0 compresses at the top codes at slow_hot
+------------------------------------------
+
+At slow_hot the pairs carry 0.27 uA, 1.76 uA and 2.83 uA a side at codes 0, 18
+and 31, in the ratio of the codes, but their gm/ID falls from 25.8 to 20.1 and
+18.0 /V, and the PMOS mirror devices keep only 0.19 V across them at code 31,
+because vcasp does not follow the tail current. The f0 at code 31 is then
+948 kHz, short of 1 MHz, and the trim cannot reach 1 MHz at the slow corners.
+Wider pairs (20 um) were tried and lifted f0 at code 18 but not at code 31,
+which points at the fixed cascode bias. A vcasp generated from a replica that
+carries a code-scaled current is the next attempt.

@@ -14,18 +14,13 @@ into the current Ii, and each response is a sum of x8 output copies into an
 output OTA wired as a resistor.
 
 ```
-             Ii                  I_LP, I_BP
- inp ──┐   ┌────┐     X     ┌───────────────────────────┐
-       ├──►│OTA_A├──────►●◄─┤                           │
- inn ──┘   └────┘        │  │  ┌────┐  n2 ┌────┐        │
-                         │  └──┤OTA2├◄──●──┤OTA1├◄──┐   │
-                       ┌─▼─┐   └────┘   │  └────┘   │   │
-                       │CF │          C2 ┴          │   │
-                       └─┬─┘   ┌────┐               │   │
-                     z1  └────►●───►┤OTA3├──────────┘───┘
-                               n1   └────┘
-                             C1 ┴
-      x8 copies of Ii, I_LP, I_BP, I_HP (CF) ──► out ◄── OTA_O (1/Gm_o to vcm) ──► 2 pF next stage
+ inp, inn ──► OTA_A ──Ii──► X ◄──── OTA2 ◄──── n2 ◄──── OTA1 ◄───┐
+                            ▲ ◄──── OTA3 ◄──────────────────────┤
+                            │                                    │
+                            └──► CF ──z1──────────────────────► n1
+                                                      C1 on n1, C2 on n2
+ out ◄── x8 copies: Ii (OTA_A), I_LP (OTA2), I_BP (OTA3), I_HP (CF)
+ out ◄── OTA_O, 1/Gm_o to vcm           out ──► 2 pF next stage
 ```
 
 ## Results
