@@ -1,4 +1,4 @@
-* salquad_dac: binary tail bank, (f0 code + 3) units, ota3 scaled by (q code + 1) / 4
+* salquad_dac: binary tail bank, (f0 code + 2) units, ota3 scaled by (q code + 1) / 4
 .subckt salquad_dac vdd vss ib f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb
 
 * reference: 12 fingers of 1u/4u carry ib, one finger is a unit, ib / 12
@@ -16,8 +16,8 @@ XMQ2 dq2 pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
 XSQ2 nb3 q_2 dq2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMR3 nb3 nb3 vss vss sg13_lv_nmos w=13u l=4u ng=13 ad=0.58p as=0.58p pd=33.5u ps=33.5u
 
-* ota1 tail, 3 fixed units keep the core alive at code 0
-XM1F t1 ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+* ota1 tail, 2 fixed units keep the core alive at code 0
+XM1F t1 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 XM10 d10 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XS10 t1 f0_0 d10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XM11 d11 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
@@ -30,7 +30,7 @@ XM14 d14 ib vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=
 XS14 t1 f0_4 d14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ota2 tail
-XM2F t2 ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM2F t2 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 XM20 d20 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XS20 t2 f0_0 d20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XM21 d21 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
@@ -43,7 +43,7 @@ XM24 d24 ib vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=
 XS24 t2 f0_4 d24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ota3 tail, on the q-scaled line
-XM3F t3 nb3 vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM3F t3 nb3 vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 XM30 d30 nb3 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XS30 t3 f0_0 d30 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XM31 d31 nb3 vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
@@ -55,13 +55,13 @@ XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
 XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* fixed tails: ota_a 21 units, ota_o 147 units for h = 1
-XMA ta ib vss vss sg13_lv_nmos w=21u l=4u ng=21 ad=0.58p as=0.58p pd=54.2u ps=54.2u
-XMO to ib vss vss sg13_lv_nmos w=147u l=4u ng=147 ad=10.7p as=10.7p pd=380u ps=380u
+* fixed tails: ota_a 20 units, ota_o 140 units for h = 1
+XMA ta ib vss vss sg13_lv_nmos w=20u l=4u ng=20 ad=0.58p as=0.58p pd=51.6u ps=51.6u
+XMO to ib vss vss sg13_lv_nmos w=140u l=4u ng=140 ad=10.2p as=10.2p pd=361u ps=361u
 
 * current-follower bias, an f0 bank too, so that its input pole and output
 * conductance scale with the core and Q does not move with the code
-XM4F cfb ib vss vss sg13_lv_nmos w=3u l=4u ng=3 ad=0.58p as=0.58p pd=7.74u ps=7.74u
+XM4F cfb ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 XM40 d40 ib vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XS40 cfb f0_0 d40 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XM41 d41 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u

@@ -46,8 +46,8 @@ First review
    * - DR6
      - moderate
      - f0 code 0 gives no tail current and the core latches.
-     - f0 = (code + 3) units, code 18 is the 1 MHz code and the reset value.
-     - ``tuning.f0_min_khz`` at code 0 at every corner. Covered once ``tuning`` runs in CI.
+     - f0 = (code + 3) units, code 18 is the 1 MHz code and the reset value. The design uses (code + 2) units, because with 3 fixed units code 0 gave 273 kHz at fast_cold against at most 250 kHz; 2 units still keep every pair biased at code 0.
+     - ``tuning.f0_min_khz`` at code 0 at every corner. Covered.
    * - DR7
      - moderate
      - OTA_O with its non-inverting input on ``out`` is a negative resistor and latches.

@@ -127,11 +127,26 @@ which gives the best Q over the codes. The row stays pending.
 f0 compresses at the top codes at slow_hot
 ------------------------------------------
 
-At slow_hot the pairs carry 0.27 uA, 1.76 uA and 2.83 uA a side at codes 0, 18
-and 31, in the ratio of the codes, but their gm/ID falls from 25.8 to 20.1 and
-18.0 /V, and the PMOS mirror devices keep only 0.19 V across them at code 31,
-because vcasp does not follow the tail current. The f0 at code 31 is then
-948 kHz, short of 1 MHz, and the trim cannot reach 1 MHz at the slow corners.
-Wider pairs (20 um) were tried and lifted f0 at code 18 but not at code 31,
-which points at the fixed cascode bias. A vcasp generated from a replica that
-carries a code-scaled current is the next attempt.
+At slow_hot the pairs carried 0.27 uA, 1.76 uA and 2.83 uA a side at codes 0,
+18 and 31, in the ratio of the codes, but f0 at code 31 was 948 kHz, short of
+1 MHz, while code 0 gave 273 kHz at fast_cold against at most 250 kHz
+(``tuning``). Operating points at slow_hot, code 31, showed the cause: the
+current follower's common-gate device had 52 mV across it against 158 mV of
+saturation voltage, its NMOS mirror was in triode as well, and the OTAs' PMOS
+mirror devices kept 0.19 V against 0.25 V, because vcasp sat too high. Three
+changes were made. Every branch of the current follower now carries half of
+its bank current (1.65 uA at the 1 MHz code) through devices sized for it, with
+a 22 um common-gate device, so X sits at 0.52 V at slow_hot. The vcasp diode
+was narrowed from 2.5 um to 1.2 um, which leaves 0.33 V on the mirror devices.
+The fixed leg of each tail bank was cut from 3 units to 2, so that the code
+spans 2 to 33 units and code 0 reaches below 250 kHz at the fast corners, and
+the bias resistor was shortened to keep code 18 at the 1 MHz code. The tuning
+rows are met at every corner: f0 at code 0 is at most 193 kHz (fast_cold),
+f0 at code 31 at least 1008 kHz (slow_hot), and the Q shift at most 7.8 %
+(``tuning``, schematic, no mismatch).
+
+Two further tries at the f0 spread were run at tt, slow_hot and fast_cold
+(``ac``, no mismatch) and taken back. The beta multiplier's wide device with
+its body on its source gave 786 kHz to 1471 kHz, a ratio of 1.87, and the
+beta multiplier at a quarter of the current density gave 688 kHz to
+1259 kHz, a ratio of 1.83, the same as the design kept.

@@ -61,7 +61,7 @@ design failures met so far in `doc/failures.rst`.
 | inp, inn | input | differential input, common mode vcm ± 50 mV from a driver referenced to `vcm` |
 | out | output | filter output about `vcm`, for a 2 pF next stage |
 | vcm | output | reference for the driver and the next stage, DC only |
-| f0_0 to f0_4 | input | f0 code, f0 = (code + 3) units, code 18 is the 1 MHz code |
+| f0_0 to f0_4 | input | f0 code, the tails are (code + 2) units, code 18 is the 1 MHz code |
 | q_0 to q_2 | input | Q code, OTA3's tail is the f0 tail times (q + 1) / 4, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |
 
