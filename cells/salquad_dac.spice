@@ -55,9 +55,22 @@ XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
 XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* fixed tails: ota_a 20 units, ota_o 140 units for h = 1
-XMA ta ib vss vss sg13_lv_nmos w=20u l=4u ng=20 ad=0.58p as=0.58p pd=51.6u ps=51.6u
-XMO to ib vss vss sg13_lv_nmos w=140u l=4u ng=140 ad=10.2p as=10.2p pd=361u ps=361u
+* output ota tail, fixed, 156 units for h = 1 at the 1 mhz code
+XMO to ib vss vss sg13_lv_nmos w=156u l=4u ng=156 ad=11.3p as=11.3p pd=402u ps=402u
+
+* input ota tail, a copy of ota3's bank: ii follows ota3's tail, so neither
+* ota3 nor the current follower overloads at a low code or a high q
+XM5F ta nb3 vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XM50 d50 nb3 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XS50 ta f0_0 d50 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM51 d51 nb3 vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XS51 ta f0_1 d51 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM52 d52 nb3 vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.58p as=0.58p pd=10.3u ps=10.3u
+XS52 ta f0_2 d52 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM53 d53 nb3 vss vss sg13_lv_nmos w=8u l=4u ng=8 ad=0.58p as=0.58p pd=20.6u ps=20.6u
+XS53 ta f0_3 d53 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XM54 d54 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
+XS54 ta f0_4 d54 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * current-follower bias, an f0 bank too, so that its input pole and output
 * conductance scale with the core and Q does not move with the code

@@ -22,7 +22,7 @@ First review
      - serious
      - OTA_O at gm/ID 11 /V leaves its tail below 0 V at slow_cold, so Gm_o halves, H rises about 5 dB and the output pole falls to 6 MHz to 8 MHz.
      - OTA_O at the core current density, vcm set so that every pair keeps 0.15 V on its tail.
-     - ``tone.gain_db`` and ``loops.pm_deg`` at every corner, with OTA_O's operating point printed by ``loops``. Covered once ``loops`` runs in CI.
+     - ``tone.gain_db`` and ``loops.pm_deg`` at every corner, with OTA_O's operating point (gm, current, tail voltage) printed by ``loops``. Covered.
    * - DR2
      - serious
      - The noise budget left out OTA3's notch-shaped noise, CF z1, OTA_A's mirror and 1/f noise, giving 175 uV to 249 uV against 250 uV.
@@ -37,12 +37,12 @@ First review
      - serious
      - With the f0 code on OTA1 and OTA2 only, Q at the 250 kHz code is 0.25.
      - OTA3's tail is a third f0 bank on a line scaled by (q + 1) / 4.
-     - ``tuning.q_shift_pct`` at every corner. Covered once ``tuning`` runs in CI.
+     - ``tuning.q_shift_pct`` at every corner. Covered.
    * - DR5
      - moderate
      - Copies switched at their mirror gates move OTA3's mirror pole with the mode and dump charge on the mirror line.
      - Copies are switched at their cascode gates, the mirror devices stay on the line.
-     - ``responses.worst_dev_pct`` in all five responses, and the mode-change transient of ``power``. Covered once both run in CI.
+     - The mode-change transient of ``power`` prints the largest step of ``out`` after a mode change (``mode_step_mv``), which has no limit yet. ``responses.worst_dev_pct`` fits all five responses, but its row is pending, so the finding is covered only in part.
    * - DR6
      - moderate
      - f0 code 0 gives no tail current and the core latches.
@@ -52,7 +52,7 @@ First review
      - moderate
      - OTA_O with its non-inverting input on ``out`` is a negative resistor and latches.
      - OTA_O alone has its non-inverting input on ``vcm``.
-     - ``loops.pm_deg`` and the tone bench. Covered once ``loops`` runs in CI.
+     - ``loops.pm_deg`` and the tone bench at every corner. Covered.
    * - DR8
      - moderate
      - Untrimmed f0 at fast_cold reaches 1.26 MHz to 1.28 MHz against 1.3 MHz.
@@ -62,7 +62,7 @@ First review
      - moderate
      - With Gm_o = 200 uS the output pole is 10.0 MHz to 10.6 MHz at slow_hot.
      - Gm_o = 300 uS.
-     - The output pole printed by ``loops`` at every corner. Covered once ``loops`` runs in CI.
+     - The output pole printed by ``loops`` (``out_pole_mhz``) at every corner. Covered.
    * - DR10
      - moderate
      - Offset between OTA3 and OTA1 holds OTA3 off balance and makes HD2 near -39 dBc at -40 C under mismatch.
@@ -84,8 +84,8 @@ Second review
    * - DR11
      - serious
      - Gm_a is fixed, so at a low f0 code or a high Q OTA3's tail is smaller than the input current it must return. At f0 code 2 and Q code 0 OTA3's tail is about a quarter of the nominal one and the band-pass output clips for a 10 mV input.
-     - Scale OTA_A's tail with OTA3's below the nominal setting, and state H for each code.
-     - Own rows ``thd_low_code`` and ``thd_high_q``: the tone bench at f0 code 2 and at Q code 0, 10 mV, at tt. The fix is not built, so both rows are pending.
+     - OTA_A's tail is a copy of OTA3's bank, so Ii follows OTA3's tail at every code and Q code. H then follows gm3 and is 1 only at Q code 3 and the 1 MHz code: the tone bench gives -11.0 dB at f0 code 2 and -9.0 dB at Q code 0 at tt (schematic). The fixed output OTA keeps the output pole in place.
+     - Own rows ``thd_low_code`` and ``thd_high_q``: the tone bench at f0 code 2 (about 270 kHz at tt) and at Q code 0, 10 mV, at tt. Covered.
    * - DR12
      - serious
      - The configuration of kind models judges the schematic, so layout parasitics that move Q go unseen on the rows that the specification binds on the extracted core.

@@ -87,7 +87,11 @@ a constant-gm beta multiplier on an rppd resistor makes gm track 1 / R. The
 inputs sit on a generated vcm, the output OTA is wired as a resistor to vcm,
 and the copies that form each response are switched at their cascode gates.
 A series rppd with each integrating capacitor cancels the phase lag of the
-mirrors at f0, which would otherwise raise Q with the code.
+mirrors at f0, which would otherwise raise Q with the code. The input OTA's
+tail is a copy of OTA3's, so that the current that OTA3 and the current
+follower must return never outgrows their bias. The gain H is therefore 1 at
+the 1 MHz code and Q code 3 and follows OTA3's transconductance elsewhere
+(-11.0 dB at f0 code 2 and -9.0 dB at Q code 0, tone bench, tt, schematic).
 
 ## Running
 
