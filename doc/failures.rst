@@ -111,18 +111,33 @@ Responses against equation (12)
 -------------------------------
 
 The responses bench fits each of the five responses and compares f0, Q and H
-with equation (12), using the transconductances of block runs at 1 kHz. With
-the mirror lag cancelled by a 2 kohm series rppd and the smaller mirrors, LP
-and AP agreed within 3 %, but the high-pass H was 15 % above 8 Gm_a / Gm_o
-and the fitted f0 of LP and HP differed by 8 % (``responses``, tt). The
-high-pass current is the difference of Ii and the fed-back currents at X, so
-any phase error that the series resistor does not cancel in each path shows
-up in its numerator. Three settings were run: the smaller mirrors with 2 kohm
-(worst 15.2 %), the larger mirrors with 2 kohm (worst 17.6 %) and the larger
-mirrors with 3.9 kohm (band-stop no longer a biquad within 5 % of its peak).
-The smaller mirrors raised the output noise to 319 uVrms at tt and the Q
-spread under mismatch to 6.5 %, so the larger mirrors were kept with 3.9 kohm,
-which gives the best Q over the codes. The row stays pending.
+with equation (12), using the transconductances of block runs at 1 kHz. The
+row is not met. Block runs at tt show the cause: at 1 MHz the o1 current of
+OTA1 lags its input by 5.6 degrees and the current follower's z1 current lags
+Ix by 4.1 degrees, which is a pole near 11 MHz in each OTA. The mirror lines
+carry 18 mirror devices each (reference, o1 and two x8 segments) on a side
+current of 1.65 uA, so their poles sit near 15 MHz. The phase lag of the loop
+through OTA1, OTA2 and the current follower, about 15 degrees, raises Q by
+some 30 %, and the series rppd that cancels it puts zeros into the low-pass
+and band-pass numerators, so that band-stop and all-pass no longer fit a
+biquad within 5 % of their peak. Four settings were run (``responses``, tt):
+
+* smaller mirrors (PMOS 0.36/0.3 um, NMOS 0.18/0.5 um) with 1.3 kohm gave a
+  worst deviation of 15.2 % (high-pass H), but 319 uVrms of output noise at
+  tt and a Q spread of 6.5 % under mismatch;
+* PMOS 1.2/1 um and NMOS 0.6/2 um mirrors with 2 kohm gave 17.6 % before the
+  current follower and bias were changed, and no band-stop fit after;
+* the same with 3.9 kohm, the design kept, gives no band-stop fit (7.8 % of
+  its peak), with Q from 0.97 to 1.04 over the corners and a Q shift of
+  5 % over the codes;
+* NMOS mirrors of 0.3/1 um with 2.35 kohm gave no all-pass fit, and Q up to
+  1.19 under mismatch.
+
+The lag has to be removed where it arises. The x8 output copies are the load
+that slows the mirrors, so the next design takes each response's output from
+its own transconductor or from a second mirror outside the loop, which leaves
+the loop mirrors with three devices each and their poles above 50 MHz, and
+the series resistors can go. The row stays pending until then.
 
 f0 compresses at the top codes at slow_hot
 ------------------------------------------
