@@ -31,9 +31,9 @@ en dn 0 vcm 0 1
 XRN dn inn 0 rppd w=2u l=7.3u
 XCL out 0 cap_cmim w=36.5u l=36.5u
 
-* Gear integration stops on timestep too small at the HP enable edge, so this
-* deck integrates with the trapezoidal rule.
-.options method=trap
+* Gear integration of the default order and the trapezoidal rule both stop on
+* timestep too small at the mode edges, so this deck limits Gear to order 2.
+.options method=gear maxord=2
 
 .control
 save v(vddip) vdda#branch v(out) v(vcm)
