@@ -165,3 +165,25 @@ Two further tries at the f0 spread were run at tt, slow_hot and fast_cold
 its body on its source gave 786 kHz to 1471 kHz, a ratio of 1.87, and the
 beta multiplier at a quarter of the current density gave 688 kHz to
 1259 kHz, a ratio of 1.83, the same as the design kept.
+
+Q over mismatch at slow_cold
+----------------------------
+
+After the current follower and cascode bias were changed, one of the ten
+mismatch samples at slow_cold gave Q = 1.179 against at most 1.15 (``ac``,
+sample 6), with Q = 1.00 at the nominal point and a spread of 4.9 % against
+2.4 % at fast_hot. Narrowing the spread by a higher vcasp did not move it, so
+Q was centred lower instead: the phase-lead resistors went from 3.9 kohm to
+4.8 kohm, which gives 0.938 to 1.112 at slow_cold and 0.929 to 1.070 over the
+other corners. The bias resistor was shortened by 1 % to keep f0 at code 31
+above 1 MHz at slow_hot (1003 kHz, ``tuning``), which leaves f0 at 991 kHz at
+tt.
+
+Power bench stopped at the mode edges
+-------------------------------------
+
+The power bench steps through the five responses, and ngspice stopped with
+timestep too small at the edge that turns the current follower's x8 copy on,
+first with Gear integration and, after the current follower was resized,
+with the trapezoidal rule as well. Gear limited to order 2 runs through every
+edge. The bench's enables still switch with 50 ns edges from real inverters.

@@ -33,22 +33,28 @@ the Verilog-A model is not built.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 1341.5 kHz | fast_cold | missed, pending |
-| f0 error after a trim at 27 C | at most 8 % | no value | slow_cold, slow_hot | pending |
-| Q at the nominal code | 0.85 to 1.15 | 1.040 | fast_hot | met |
-| Q over ten mismatch samples | 0.85 to 1.15 | 1.071 | fast_hot, sample 7 | met |
-| f0 at code 0 | at most 250 kHz | 273.2 kHz | fast_cold | missed, pending |
-| f0 at code 31 | at least 1000 kHz | 947.9 kHz | slow_hot | missed, pending |
-| Q shift from 250 kHz to 1 MHz | at most 10 % | 6.2 % | fast_cold | met |
-| THD, 10 mV at f0 | at most -40 dBc | -54.8 dBc | slow_cold | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 207.4 uVrms | slow_hot | met |
-| supply power, worst response | at most 200 uW | 157.0 uW (AP) | tt | met |
-| gain at f0 from power-up | -2 to 2 dB | 0.80 dB | fast_cold | met |
-| phase margin | at least 60 deg | 87.3 deg | fast_cold | met |
-| bias settling after the supply ramp | at most 20 us | 0.13 us | slow_hot | met |
-| five responses against equation (12) | at most 10 % | no value | tt | pending |
+| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 1350.7 kHz (733 kHz at slow_hot) | fast_cold | missed, pending |
+| f0 error after a trim at 27 C | at most 8 % | 4.38 % | tt | met |
+| Q at the nominal code | 0.85 to 1.15 | 0.919 (0.919 to 0.999) | fast_cold | met |
+| Q over ten mismatch samples | 0.85 to 1.15 | 1.110 (0.893 to 1.110) | slow_cold, sample 6 | met |
+| f0 at code 0 | at most 250 kHz | 201.6 kHz | fast_hot | met |
+| f0 at code 31 | at least 1000 kHz | 1003.4 kHz | slow_hot | met |
+| Q shift from 250 kHz to 1 MHz | at most 10 % | 7.2 % | slow_hot | met |
+| THD, 10 mV at f0 | at most -40 dBc | -46.5 dBc | fast_cold | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 191.5 uVrms | slow_hot | met |
+| supply power, worst response | at most 200 uW | 156.9 uW (AP) | tt | met |
+| gain at f0 from power-up | -2 to 2 dB | -1.27 dB | slow_hot | met |
+| phase margin | at least 60 deg | 87.2 deg | fast_cold | met |
+| bias settling after the supply ramp | at most 20 us | 0 us | every corner | met |
+| five responses against equation (12) | at most 10 % | no value (band-stop fit) | tt | pending |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
-| THD, 30 mV at f0 (stretch) | at most -40 dBc | -37.5 dBc | fast_cold | missed |
+| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -49.2 dBc | tt | met |
+| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -48.5 dBc | tt | met |
+| THD, 30 mV at f0 (stretch) | at most -40 dBc | -33.8 dBc | fast_cold | missed |
+| trimmed f0 within 5 % (stretch) | at most 5 % | 4.38 % | tt | met |
+
+Some rows are met by a small margin: f0 at code 31 by 0.3 % at slow_hot, so a
+further loss of headroom at slow_hot will show there first.
 
 The open rows, with their reasons, are listed in `signoff/pending`, and the
 design failures met so far in `doc/failures.rst`.
