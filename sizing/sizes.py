@@ -22,20 +22,20 @@ F0_BITS = 5
 REF_FINGERS = 12
 UNIT = IB_REF / REF_FINGERS
 UNIT_WIDTH_UM = 1.0
-FIXED_UNITS = 3
+FIXED_UNITS = 2
 CORE_UNITS = F0_CODE + FIXED_UNITS
 OTA3_FINGERS = 13
 OTA3_LINE = IB_REF * (Q_CODE + 1) / 4
 OTA3_UNIT = OTA3_LINE / OTA3_FINGERS
-OTA_A_UNITS = 21
-OTA_O_UNITS = 147
+OTA_O_UNITS = 156
 
 # branch currents
 CORE_SIDE = CORE_UNITS * UNIT / 2
 OTA3_SIDE = CORE_UNITS * OTA3_UNIT / 2
-OTA_A_SIDE = OTA_A_UNITS * UNIT / 2
+OTA_A_SIDE = CORE_UNITS * OTA3_UNIT / 2
 OTA_O_SIDE = OTA_O_UNITS * UNIT / 2
-CF_BIAS = CORE_UNITS * UNIT
+CF_BANK = CORE_UNITS * UNIT
+CF_BIAS = CF_BANK / 2
 VCM_CURRENT = IB_REF * 4 / 3
 BETA_K = 8
 
@@ -210,14 +210,14 @@ def device_rows():
         *bank_rows("ota1 tail", UNIT, "XM1"),
         *bank_rows("ota3 tail", OTA3_UNIT, "XM3"),
         *bank_rows("cf bias", UNIT, "XM4"),
-        Row("ota_a tail", "salquad_dac", "XMA", OTA_A_UNITS * UNIT, density=unit_density),
+        *bank_rows("ota_a tail", OTA3_UNIT, "XM5"),
         Row("ota_o tail", "salquad_dac", "XMO", OTA_O_UNITS * UNIT, density=unit_density),
         *ota_rows("ota1", "salquad_ota", CORE_SIDE),
         *ota_rows("ota3", "salquad_ota", OTA3_SIDE, full=False),
         *ota_rows("ota_a", "salquad_ota_in", OTA_A_SIDE, full=False),
         Row("ota_o", "salquad_ota_out", "XM1", OTA_O_SIDE, GM_ID_PAIR, spread=True),
         Row("ota_o", "salquad_ota_out", "XM3", OTA_O_SIDE, GM_ID_LOAD),
-        Row("cf", "salquad_cf", "XMPD", CF_BIAS, GM_ID_LOAD),
+        Row("cf", "salquad_cf", "XMPD", CF_BANK, GM_ID_LOAD),
         Row("cf", "salquad_cf", "XMPXC", CF_BIAS, GM_ID_CASCODE),
         Row("cf", "salquad_cf", "XMCG", CF_BIAS, GM_ID_PAIR),
         Row("cf", "salquad_cf", "XMND", CF_BIAS, GM_ID_LOAD),
