@@ -11,7 +11,7 @@ Salquad loops: phase margin of the output ota and the bias loop, by Tian's metho
 .subckt bias_split vdd vss ib_dac ib_vcm vcasp vcasn ng ngs
 XM1 ng ng vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 XM2 pg ngs rs vss sg13_lv_nmos w=80u l=2u ng=8 ad=11.6p as=11.6p pd=100u ps=100u
-XR1 rs vss vss rppd w=0.5u l=17.6u b=3
+XR1 rs vss vss rppd w=0.5u l=18.1u b=3
 XM3 pg pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
 XM4 ng pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
 XMS1 su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
@@ -28,8 +28,8 @@ XC2 pg vss cparasitic c=10f
 .ends bias_split
 
 .subckt ota_out_split vdd vss vcm out tail gate
-XM1 d1 vcm tail vss sg13_lv_nmos w=84u l=1u ng=8 ad=12.2p as=14.6p pd=92u ps=108u
-XM2 out gate tail vss sg13_lv_nmos w=84u l=1u ng=8 ad=12.2p as=14.6p pd=92u ps=108u
+XM1 d1 vcm tail vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=6.1p as=7.3p pd=47u ps=55u
+XM2 out gate tail vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=6.1p as=7.3p pd=47u ps=55u
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 ad=0.73p as=1.1p pd=5.6u ps=7.9u
 XM4 out d1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 ad=0.73p as=1.1p pd=5.6u ps=7.9u
 XC1 d1 vss cparasitic c=5f
@@ -44,9 +44,9 @@ X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
 XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 XO vdd vss vcm out to gate ota_out_split
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
-XR1 c1 vss vss rppd w=2u l=37u
+XR1 c1 vss vss rppd w=2u l=8u
 XC2 n2 c2 cap_cmim w=63.2u l=63.2u
-XR2 c2 vss vss rppd w=2u l=37u
+XR2 c2 vss vss rppd w=2u l=8u
 XW1 x vss cparasitic c=20f
 XW2 n1 vss cparasitic c=20f
 XW3 n2 vss cparasitic c=15f

@@ -38,8 +38,8 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 .control
 save v(vddip) vdda#branch v(out) v(vcm)
 
-* A 10 ns maximum step is used, because 20 ns runs stopped on timestep too small at the mode edges.
-tran 1n 70u 0 10n uic
+* A 5 ns maximum step is used, because 10 ns and 20 ns runs stopped on timestep too small at the mode edges.
+tran 1n 70u 0 5n uic
 
 let p = -v(vddip) * vdda#branch * 1e6
 let dev = abs(v(out) - v(vcm)) * 1e3

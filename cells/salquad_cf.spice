@@ -1,4 +1,4 @@
-* salquad_cf: current follower, pmos common gate at x, iz = ix sunk at z1 and zx
+* salquad_cf: current follower, pmos common gate at x, ix sunk at z1, 8 ix sourced at zx
 .subckt salquad_cf vdd vss x z1 zx en8 ib vcasp vcasn
 
 * pmos bias line from the dac sink; the diode is two fingers, so every
@@ -27,11 +27,23 @@ XMNC1 z1 vcasn sn1 vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.
 XMP1 pz1 ib vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPC1 z1 vcasp pz1 vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=1.74p pd=9.2u ps=12.0u
 
-* zx, x8, on in high-pass and band-stop
-XMN8 sn8 dcg vss vss sg13_lv_nmos w=9.6u l=2u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
-XMNC8 zx cn8 sn8 vss sg13_lv_nmos w=9.6u l=0.5u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
-XMP8 pz8 ib vdd vdd sg13_lv_pmos w=9.6u l=1u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
+* tap of the nmos line into the zx output mirror, so the x8 copies do not load dcg
+XMNT snt dcg vss vss sg13_lv_nmos w=1.2u l=2u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMNCT sp vcasn snt vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMPCS sp vcasp psp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=1.74p pd=9.2u ps=12.0u
+XMPS psp sp vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+
+* nmos line carrying the bias alone, which the zx copies take back out
+XMPN pn ib vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMPCN nb vcasp pn vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=1.74p pd=9.2u ps=12.0u
+XMNCB nb vcasn snb vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMNB snb nb vss vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+
+* zx, x8, on in high-pass and band-stop: 8 (ib + ix) in, 8 ib out
+XMP8 pz8 sp vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
 XMPC8 zx cp8 pz8 vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=9.3p as=9.9p pd=73u ps=78u
+XMNC8 zx cn8 sn8 vss sg13_lv_nmos w=9.6u l=0.5u ng=8 ad=1.39p as=1.74p pd=21.6u ps=24.8u
+XMN8 sn8 nb vss vss sg13_lv_nmos w=4.8u l=1u ng=8 ad=0.70p as=0.87p pd=11.0u ps=12.6u
 
 * cascode gate switches
 XSP8 cp8 en8 vcasp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
@@ -45,4 +57,6 @@ XIN8 en8b en8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.044p as=0.044p pd=0
 XC1 dcg vss cparasitic c=5f
 XC2 ib vss cparasitic c=5f
 XC3 vg vss cparasitic c=5f
+XC4 sp vss cparasitic c=5f
+XC5 nb vss cparasitic c=5f
 .ends salquad_cf

@@ -14,7 +14,9 @@ XMQ1 dq1 pq vdd vdd sg13_lv_pmos w=2.4u l=4u ng=2 ad=0.35p as=0.7p pd=3.6u ps=6u
 XSQ1 nb3 q_1 dq1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMQ2 dq2 pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
 XSQ2 nb3 q_2 dq2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMR3 nb3 nb3 vss vss sg13_lv_nmos w=13u l=4u ng=13 ad=0.58p as=0.58p pd=33.5u ps=33.5u
+* ota3 line diode, 14 fingers: at q code 3 an ota3 unit is 12/14 of an f0
+* unit, which sets q = 1 at tt with the lead resistors of the core
+XMR3 nb3 nb3 vss vss sg13_lv_nmos w=14u l=4u ng=14 ad=0.58p as=0.58p pd=36.1u ps=36.1u
 
 * ota1 tail, 2 fixed units keep the core alive at code 0
 XM1F t1 ib vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u

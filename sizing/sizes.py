@@ -24,7 +24,7 @@ UNIT = IB_REF / REF_FINGERS
 UNIT_WIDTH_UM = 1.0
 FIXED_UNITS = 2
 CORE_UNITS = F0_CODE + FIXED_UNITS
-OTA3_FINGERS = 13
+OTA3_FINGERS = 14
 OTA3_LINE = IB_REF * (Q_CODE + 1) / 4
 OTA3_UNIT = OTA3_LINE / OTA3_FINGERS
 OTA_O_UNITS = 156
@@ -42,6 +42,9 @@ BETA_K = 8
 GM_ID_PAIR = 25.0
 GM_ID_LOAD = 10.0
 GM_ID_CASCODE = 20.0
+# output mirrors outside the loop, below the loop mirrors' gm/id, so that the
+# two extra devices of each copy path add little noise
+GM_ID_OUT_MIRROR = 7.0
 RATIO_LIMIT = 1.5
 VDS = 0.3
 CORNER_POINTS = (("tt", 27), ("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85))
@@ -188,9 +191,13 @@ def ota_rows(block, cell, side, full=True):
         rows += [
             Row(block, cell, "XMPCA", side, GM_ID_CASCODE),
             Row(block, cell, "XMNCD", side, GM_ID_CASCODE),
-            Row(block, cell, "XMPA8", 8 * side, GM_ID_LOAD),
-            Row(block, cell, "XMPCA8", 8 * side, GM_ID_CASCODE),
-            Row(block, cell, "XMN8", 8 * side, GM_ID_LOAD),
+            Row(block, cell, "XMPAT", side, GM_ID_LOAD),
+            Row(block, cell, "XMNT", side, GM_ID_LOAD),
+            Row(block, cell, "XMNS", side, GM_ID_OUT_MIRROR),
+            Row(block, cell, "XMPS", side, GM_ID_OUT_MIRROR),
+            Row(block, cell, "XMP8", 8 * side, GM_ID_OUT_MIRROR),
+            Row(block, cell, "XMPC8", 8 * side, GM_ID_CASCODE),
+            Row(block, cell, "XMN8", 8 * side, GM_ID_OUT_MIRROR),
             Row(block, cell, "XMNC8", 8 * side, GM_ID_CASCODE),
         ]
     return rows
@@ -222,6 +229,9 @@ def device_rows():
         Row("cf", "salquad_cf", "XMCG", CF_BIAS, GM_ID_PAIR),
         Row("cf", "salquad_cf", "XMND", CF_BIAS, GM_ID_LOAD),
         Row("cf", "salquad_cf", "XMNCD", CF_BIAS, GM_ID_CASCODE),
+        Row("cf", "salquad_cf", "XMNT", CF_BIAS, GM_ID_LOAD),
+        Row("cf", "salquad_cf", "XMPS", CF_BIAS, GM_ID_LOAD),
+        Row("cf", "salquad_cf", "XMNB", CF_BIAS, GM_ID_LOAD),
         Row("cf", "salquad_cf", "XMP8", 8 * CF_BIAS, GM_ID_LOAD),
         Row("cf", "salquad_cf", "XMPC8", 8 * CF_BIAS, GM_ID_CASCODE),
         Row("cf", "salquad_cf", "XMN8", 8 * CF_BIAS, GM_ID_LOAD),
