@@ -57,8 +57,8 @@ XS33 t3 f0_3 d33 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XM34 d34 nb3 vss vss sg13_lv_nmos w=16u l=4u ng=16 ad=0.58p as=0.58p pd=41.3u ps=41.3u
 XS34 t3 f0_4 d34 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* output ota tail, fixed, 156 units for h = 1 at the 1 mhz code
-XMO to ib vss vss sg13_lv_nmos w=156u l=4u ng=156 ad=11.3p as=11.3p pd=402u ps=402u
+* output ota tail, fixed, 146 units for h = 1 at the 1 mhz code
+XMO to ib vss vss sg13_lv_nmos w=146u l=4u ng=146 ad=10.6p as=10.6p pd=376u ps=376u
 
 * input ota tail, a copy of ota3's bank: ii follows ota3's tail, so neither
 * ota3 nor the current follower overloads at a low code or a high q
