@@ -28,7 +28,7 @@ foreach ramp 10e-6 1e-3
   reset
   let tend = $ramp + 60e-6
   let tlate = tend - 10e-6
-  let tmax = 50e-9 + $ramp / 5e3
+  let tmax = 20e-9 + $ramp / 1e4
   save @n.xdut.xd.xmr.nsg13_lv_nmos[ids] v(vcm) v(xdut.xb.su)
   tran 10n $&tend 0 $&tmax uic
 
