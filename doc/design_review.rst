@@ -42,7 +42,7 @@ First review
      - moderate
      - Copies switched at their mirror gates move OTA3's mirror pole with the mode and dump charge on the mirror line.
      - Copies are switched at their cascode gates, the mirror devices stay on the line.
-     - The mode-change transient of ``power`` prints the largest step of ``out`` after a mode change (``mode_step_mv``), which has no limit yet. ``responses.worst_dev_pct`` fits all five responses, but its row is pending, so the finding is covered only in part.
+     - The mode-change transient of ``power`` prints the largest step of ``out`` after a mode change (``mode_step_mv``), which has no limit yet. ``responses.worst_dev_pct`` fits all five responses against equation (12) at tt, and its row is met. Covered at tt; the mode step has no limit of its own.
    * - DR6
      - moderate
      - f0 code 0 gives no tail current and the core latches.

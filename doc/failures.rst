@@ -133,11 +133,49 @@ biquad within 5 % of their peak. Four settings were run (``responses``, tt):
 * NMOS mirrors of 0.3/1 um with 2.35 kohm gave no all-pass fit, and Q up to
   1.19 under mismatch.
 
-The lag has to be removed where it arises. The x8 output copies are the load
-that slows the mirrors, so the next design takes each response's output from
-its own transconductor or from a second mirror outside the loop, which leaves
-the loop mirrors with three devices each and their poles above 50 MHz, and
-the series resistors can go. The row stays pending until then.
+The lag had to be removed where it arises. The x8 output copies were the
+load that slowed the mirrors, so each OTA now copies its output current from
+a tap of its loop mirror into an output mirror line of its own (0.3/2 um NMOS
+and 0.6/1 um PMOS diodes with 2.4/2 um and 4.8/1 um copies), and the current
+follower does the same for z1. The loop mirrors keep three devices a side, and
+the series rppd shrank to about 1 kohm (l = 8 um), the value that gave the
+smallest all-pass residual (2.7 %) in a sweep with vcm held by an ideal
+1 nF capacitor (``responses``, tt).
+
+With the copies outside the loop, the five fits still disagreed: Q and H of
+band-stop and all-pass sat 6 % to 9 % away from the others. Block runs showed
+the cause. OTA_O's gate on ``vcm`` couples the output swing into ``vcm``
+through its tail, which follows half the output (about 0.18 pF in effect), and
+the RC filter of ``vcm`` is 80 kohm at 1 MHz with its 2 pF. ``vcm`` is the
+reference of every loop OTA, so each response fed its own output back into
+the loop. With ``vcm`` held by an ideal 1 nF capacitor, or with OTA_O taking
+an ideal copy of ``vcm``, the five fits agreed, which located the fault.
+Five settings were run (``responses``, tt) before the one kept:
+
+* a separate RC reference of 2 pF or 4 pF for OTA_O alone made it worse, with
+  that filter's corner near f0;
+* 10 pF and 20 pF on ``vcm`` alone left an all-pass fit residual of 5.2 % to
+  5.5 % of its peak;
+* an asymmetric OTA_O, with its ``vcm`` device a quarter or an eighth of its
+  ``out`` device, fitted well but had a systematic offset of 6 mV, a Gm_o 7 %
+  off its block value, and THD of -30.9 dBc at tt (``tone``), and was taken
+  back;
+* the loop OTAs with a head stage, with the fixes above, still gave a
+  band-stop residual of 6 %;
+* output mirror devices of twice the length raised the all-pass residual to
+  5.6 %, because OTA_A's x8 copy line and OTA3's x16 line then lagged by
+  different amounts; the input OTA now carries dummy gate loads equal to the
+  second segment of OTA3's line, so both paths of the all-pass share one
+  delay.
+
+The design kept has 6 pF on ``vcm`` (63.2 um square cap_cmim) and OTA_O's
+pair at 42/0.5 um, a quarter of the earlier gate area, which lowers the
+coupling from ``out`` into the tail. The worst deviation is 5.35 % at tt
+(``responses``, schematic), against at most 10 %, and the row is met. The
+output copies outside the loop also lowered the output noise from 197 uVrms
+to 183 uVrms at tt (``noise``, schematic), because the longer output mirror
+devices carry less flicker noise. With OTA_O's tail at 156 units the gain at
+f0 was -1.78 dB at slow_hot (``tone``); at 146 units it is -1.31 dB there.
 
 f0 compresses at the top codes at slow_hot
 ------------------------------------------
@@ -186,4 +224,21 @@ The power bench steps through the five responses, and ngspice stopped with
 timestep too small at the edge that turns the current follower's x8 copy on,
 first with Gear integration and, after the current follower was resized,
 with the trapezoidal rule as well. Gear limited to order 2 runs through every
-edge. The bench's enables still switch with 50 ns edges from real inverters.
+edge. After the output copies moved to mirrors of their own, the bench stopped
+again at the node of a pin driver with a time step ceiling of 10 ns and of
+20 ns; at 5 ns it runs through. The bench's enables still switch with 50 ns
+edges from real inverters.
+
+Startup bench stopped at slow_cold
+----------------------------------
+
+In the 10 us ramp run at slow_cold, ngspice stopped with timestep too small
+at 10.5 us, at the node of a pin driver and, with the pin levels made to
+follow the supply, at ``f0_0``. The waveforms of a run that went through show
+no event there: the bias current is settled and ``vcm`` is still rising
+slowly. Gear limited to order 2, the trapezoidal rule and a 1 Tohm shunt on
+every node stopped at the same time (schematic, run by hand on the bench deck
+of ``startup``, slow_cold). A time step ceiling of 20 ns plus a ten-thousandth
+of the ramp, in place of 50 ns plus a five-thousandth, runs through at every
+corner. The pin levels now follow the bench supply, as the output of control
+logic on the same rail would during a ramp.
