@@ -83,7 +83,10 @@ device, so its current is UT ln K / R and a pair's transconductance is
 ln K / (n² R). The slope factor n moves with process and temperature, and gm R
 varied from 1.52 at slow_hot to 1.72 at fast_cold. The fix planned is a PMOS
 beta multiplier whose wide device has its own well, which removes one factor
-of n. The row stays pending until that is built and run.
+of n. The row stays pending until that is built and run. After the output copies moved
+outside the loop, the figures are 736.5 kHz at slow_hot and 1357.6 kHz at
+fast_cold (``ac``, schematic, the sign-off run of the README's results
+table).
 
 A PMOS beta multiplier was tried as the first attempt at this row. Its wide
 device sat in its own well and the copies came from the NMOS line. The spread
@@ -242,3 +245,13 @@ of ``startup``, slow_cold). A time step ceiling of 20 ns plus a ten-thousandth
 of the ramp, in place of 50 ns plus a five-thousandth, runs through at every
 corner. The pin levels now follow the bench supply, as the output of control
 logic on the same rail would during a ramp.
+
+Stretch THD at 30 mV missed at fast_cold
+----------------------------------------
+
+The stretch row for a 30 mV tone gives -39.6 dBc at fast_cold in the sign-off
+run of the README's results table (``tone``, schematic), against -42.6 dBc in
+a single run at fast_cold before OTA_O's tail went from 156 to 146 units and
+the pin levels began to follow the bench supply. The cause of the 3 dB change
+has not been analysed yet. A stretch row gates nothing; it stays printed as
+missed.

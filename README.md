@@ -25,36 +25,40 @@ output OTA wired as a resistor.
 
 ## Results
 
-The table holds the figures of `signoff run signoff/salquad.toml` at the
-commit that added it, over the five corners of the specification (tt, slow_cold,
-slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples where a row
-asks for them. Every figure is from the schematic: no layout is drawn yet, and
-the Verilog-A model is not built.
+The table holds the figures of `signoff run signoff/salquad.toml` as run by
+`.ci/run` on a clean clone of the commit "Responses row met: pending updated,
+failure notes on vcm coupling and the startup time step", over the five
+corners of the specification (tt, slow_cold, slow_hot, fast_cold, fast_hot)
+and ten fixed-seed mismatch samples where a row asks for them. Every figure is
+from the schematic: no layout is drawn yet, and the Verilog-A model is not
+built.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 1350.7 kHz (733 kHz at slow_hot) | fast_cold | missed, pending |
-| f0 error after a trim at 27 C | at most 8 % | 4.38 % | tt | met |
-| Q at the nominal code | 0.85 to 1.15 | 0.919 (0.919 to 0.999) | fast_cold | met |
-| Q over ten mismatch samples | 0.85 to 1.15 | 1.110 (0.893 to 1.110) | slow_cold, sample 6 | met |
-| f0 at code 0 | at most 250 kHz | 201.6 kHz | fast_hot | met |
-| f0 at code 31 | at least 1000 kHz | 1003.4 kHz | slow_hot | met |
-| Q shift from 250 kHz to 1 MHz | at most 10 % | 7.2 % | slow_hot | met |
-| THD, 10 mV at f0 | at most -40 dBc | -46.5 dBc | fast_cold | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 191.5 uVrms | slow_hot | met |
-| supply power, worst response | at most 200 uW | 156.9 uW (AP) | tt | met |
-| gain at f0 from power-up | -2 to 2 dB | -1.27 dB | slow_hot | met |
-| phase margin | at least 60 deg | 87.2 deg | fast_cold | met |
-| bias settling after the supply ramp | at most 20 us | 0 us | every corner | met |
-| five responses against equation (12) | at most 10 % | no value (band-stop fit) | tt | pending |
+| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 1357.6 kHz (736.5 kHz at slow_hot, 995.6 kHz at tt) | fast_cold | missed, pending |
+| f0 error after a trim at 27 C | at most 8 % | 4.35 % | fast_cold | met |
+| Q at the nominal code | 0.85 to 1.15 | 0.923 (0.923 to 1.029) | fast_cold | met |
+| Q over ten mismatch samples | 0.85 to 1.15 | 1.134 (0.869 to 1.134) | slow_cold, sample 9 | met |
+| f0 at code 0 | at most 250 kHz | 194.2 kHz | fast_hot | met |
+| f0 at code 31 | at least 1000 kHz | 1029.9 kHz | slow_hot | met |
+| Q shift from 250 kHz to 1 MHz | at most 10 % | 3.7 % | slow_hot | met |
+| THD, 10 mV at f0 | at most -40 dBc | -52.0 dBc | slow_cold | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 216.5 uVrms (197.6 at tt) | slow_hot | met |
+| supply power, worst response | at most 200 uW | 165.7 uW (AP) | tt | met |
+| gain at f0 from power-up | -2 to 2 dB | -1.31 dB | slow_hot | met |
+| phase margin | at least 60 deg | 90.7 deg | fast_cold | met |
+| bias settling after the supply ramp | at most 20 us | 3.09 us | slow_cold | met |
+| five responses against equation (12) | at most 10 % | 5.35 % | tt | met |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
-| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -49.2 dBc | tt | met |
-| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -48.5 dBc | tt | met |
-| THD, 30 mV at f0 (stretch) | at most -40 dBc | -33.8 dBc | fast_cold | missed |
-| trimmed f0 within 5 % (stretch) | at most 5 % | 4.38 % | tt | met |
+| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -53.1 dBc | tt | met |
+| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -51.6 dBc | tt | met |
+| THD, 30 mV at f0 (stretch) | at most -40 dBc | -39.6 dBc | fast_cold | missed |
+| trimmed f0 within 5 % (stretch) | at most 5 % | 4.35 % | fast_cold | met |
 
-Some rows are met by a small margin: f0 at code 31 by 0.3 % at slow_hot, so a
-further loss of headroom at slow_hot will show there first.
+The smallest margins are Q over mismatch, 1.4 % below 1.15 at slow_cold, and
+the gain at f0, 0.7 dB inside -2 dB at slow_hot. The lowest output pole that
+`loops` prints is 17.2 MHz, and the largest step of `out` after a mode change
+in `power` is 90.5 mV at tt; that step has no limit.
 
 The open rows, with their reasons, are listed in `signoff/pending`, and the
 design failures met so far in `doc/failures.rst`.
@@ -97,7 +101,11 @@ mirrors at f0, which would otherwise raise Q with the code. The input OTA's
 tail is a copy of OTA3's, so that the current that OTA3 and the current
 follower must return never outgrows their bias. The gain H is therefore 1 at
 the 1 MHz code and Q code 3 and follows OTA3's transconductance elsewhere
-(-11.0 dB at f0 code 2 and -9.0 dB at Q code 0, tone bench, tt, schematic).
+(-11.9 dB at f0 code 2 and -10.0 dB at Q code 0, tone bench, tt, schematic,
+the run of the results table). Each OTA and the current follower copies its
+output current from a tap of its loop mirror into an output mirror of its
+own, so the x8 copies do not load the loop, and `vcm` is held by 6 pF so that
+the output swing coupled through OTA_O does not move the loop's reference.
 
 ## Running
 
