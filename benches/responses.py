@@ -92,8 +92,16 @@ def block_deck(name, header, netlist):
             "vx oh ox dc 0",
         ]
         vectors = ["v(ip)", "v(ir)", "i(vh)"]
-    elif name == "gmo":
-        instance, tail = block_instance(name, netlist)
+    else:
+        # a one-port: OTA_O as a resistor or a capacitor, driven at o about vcm
+        if name == "gmo":
+            instance, tail = block_instance(name, netlist)
+        elif name in ("c1", "c2"):
+            width, length = capacitor_size(name)
+            analysis = f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}"
+            instance, tail = f"XT o 0 cap_cmim w={width} l={length}", None
+        else:
+            raise ValueError(f"unknown block {name!r}")
         lines += support_lines(tail)
         lines += [
             instance,
@@ -101,18 +109,6 @@ def block_deck(name, header, netlist):
             "vh oh o dc 0 ac 1",
         ]
         vectors = ["v(o)", "i(vh)"]
-    elif name in ("c1", "c2"):
-        width, length = capacitor_size(name)
-        analysis = f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}"
-        lines += support_lines(None)
-        lines += [
-            f"XT o 0 cap_cmim w={width} l={length}",
-            "eh oh 0 vcm 0 1",
-            "vh oh o dc 0 ac 1",
-        ]
-        vectors = ["v(o)", "i(vh)"]
-    else:
-        raise ValueError(f"unknown block {name!r}")
 
     return lines + control_lines(analysis, vectors, raw), raw, vectors
 

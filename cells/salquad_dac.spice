@@ -15,7 +15,7 @@ XSQ1 nb3 q_1 dq1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.5
 XMQ2 dq2 pq vdd vdd sg13_lv_pmos w=4.8u l=4u ng=4 ad=0.7p as=0.7p pd=12u ps=12u
 XSQ2 nb3 q_2 dq2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * ota3 line diode, 14 fingers: at q code 3 an ota3 unit is 12/14 of an f0
-* unit, which sets q = 1 at tt with the lead resistors of the core
+* unit, which sets q = 1 at tt with the series resistors of the core
 XMR3 nb3 nb3 vss vss sg13_lv_nmos w=14u l=4u ng=14 ad=0.58p as=0.58p pd=36.1u ps=36.1u
 
 * ota1 tail, 2 fixed units keep the core alive at code 0

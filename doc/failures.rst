@@ -214,7 +214,7 @@ After the current follower and cascode bias were changed, one of the ten
 mismatch samples at slow_cold gave Q = 1.179 against at most 1.15 (``ac``,
 sample 6), with Q = 1.00 at the nominal point and a spread of 4.9 % against
 2.4 % at fast_hot. Narrowing the spread by a higher vcasp did not move it, so
-Q was centred lower instead: the phase-lead resistors went from 3.9 kohm to
+Q was centred lower instead: the series resistors on C1 and C2 went from 3.9 kohm to
 4.8 kohm, which gives 0.938 to 1.112 at slow_cold and 0.929 to 1.070 over the
 other corners. The bias resistor was shortened by 1 % to keep f0 at code 31
 above 1 MHz at slow_hot (1003 kHz, ``tuning``), which leaves f0 at 991 kHz at
