@@ -3,13 +3,15 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/gds/salquad_core.gds
+DAC := build/cells/salquad_dac.spice
 CORNER ?= tt
 BENCH ?=
 
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK ?= 1
 
-.PHONY: venv test gmid ctrl sim signoff clean
+.PHONY: venv test gmid ctrl sim mismatch mismatch-tone crossings signoff layout layout-picture clean
 
 venv: $(VENV_STAMP)
 
@@ -24,18 +26,40 @@ test: venv
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no test" >&2; fi; \
 	exit $$status
 
+layout: $(LAYOUT)
+
+# the committed bank netlist is compared with this one by signoff
+$(DAC): cells/salquad_dac.py
+	mkdir -p $(dir $@)
+	$(PYTHON_SYSTEM) cells/salquad_dac.py $@
+
+$(LAYOUT): layout/salquad_core.py $(wildcard cells/*.spice) $(VENV_STAMP)
+	$(PYTHON) layout/salquad_core.py
+
+layout-picture: $(LAYOUT)
+	klayout -zz -r layout/salquad_core_picture.py
+
 gmid: venv
 	$(PYTHON) sizing/gmid.py
 
 ctrl:
 	bash benches/ctrl_bench.sh
 
-sim: venv
+sim: venv layout
 	@test -n "$(BENCH)" || { echo "sim: set BENCH, for example make sim BENCH=ac" >&2; exit 1; }
 	signoff sim signoff/salquad.toml $(BENCH) --corner $(CORNER)
 
+mismatch: venv layout
+	PYTHONPATH=. $(PYTHON) sweeps/mismatch.py
+
+mismatch-tone: venv layout
+	PYTHONPATH=. $(PYTHON) sweeps/mismatch_tone.py
+
+crossings: venv layout
+	PYTHONPATH=. $(PYTHON) sweeps/crossings.py
+
 # every configuration runs even after a failure
-signoff: venv
+signoff: venv layout $(DAC)
 	@status=0; \
 	if [ -z "$(CONFIGS)" ]; then \
 		echo "signoff: no configuration in signoff/ besides the limits files" >&2; status=1; \

@@ -1,5 +1,8 @@
 Salquad ac: band-pass response at the 1 MHz code
 .include ../cells/salquad_core.spice
+.include ../cells/salquad_bias.spice
+.include ../cells/salquad_vcm.spice
+.include ../cells/salquad_dac.spice
 .include ../cells/salquad.spice
 .include include/pins.inc
 
@@ -29,5 +32,10 @@ let f0_khz = sqrt(f_low * f_high) / 1e3
 let q = sqrt(f_low * f_high) / (f_high - f_low)
 let gain_db = peak_db
 print f0_khz q gain_db
+
+* dc offset of out against vcm
+op
+let offset_mv = 1e3 * (v(out) - v(vcm))
+print offset_mv
 .endc
 .end

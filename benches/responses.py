@@ -14,6 +14,9 @@ CORE = ROOT / "cells" / "salquad_core.spice"
 TOP = ROOT / "cells" / "salquad.spice"
 PINS = ROOT / "benches" / "include" / "pins.inc"
 
+# the netlist holds the core extracted flat, so block runs take the blocks from their schematics
+BLOCK_CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("salquad_ota", "salquad_ota_in", "salquad_ota_out")]
+
 MODES = {
     "lp": {"enlp8": 1},
     "bp": {"enbp8": 1},
@@ -79,9 +82,11 @@ def block_deck(name, header, netlist):
     raw = f"block_{name}.raw"
     analysis = f"ac lin 1 {BLOCK_FREQ:g} {BLOCK_FREQ:g}"
     lines = header_lines(f"Salquad responses: block {name} at the 1 MHz code", header, netlist)
+    if name in BLOCKS:
+        lines += [f".include {path}" for path in BLOCK_CELLS]
 
     if name in BLOCKS and name != "gmo":
-        instance, tail = block_instance(name, netlist)
+        instance, tail = block_instance(name, *BLOCK_CELLS)
         lines += support_lines(tail)
         lines += [
             instance,
@@ -95,7 +100,7 @@ def block_deck(name, header, netlist):
     else:
         # a one-port: OTA_O as a resistor or a capacitor, driven at o about vcm
         if name == "gmo":
-            instance, tail = block_instance(name, netlist)
+            instance, tail = block_instance(name, *BLOCK_CELLS)
         elif name in ("c1", "c2"):
             width, length = capacitor_size(name)
             analysis = f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}"
@@ -128,15 +133,16 @@ def core_lines():
             if line.strip() and line.split()[0][0] in "xX"]
 
 
-def subckt_ports(cell, netlist):
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return [field for field in fields[2:] if "=" not in field]
-    raise BenchError(f"{netlist}: no subcircuit {cell}")
+def subckt_ports(cell, netlists):
+    for netlist in netlists:
+        for line in Path(netlist).read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+                return [field for field in fields[2:] if "=" not in field]
+    raise BenchError(f"{', '.join(map(str, netlists))}: no subcircuit {cell}")
 
 
-def block_instance(name, netlist):
+def block_instance(name, *netlists):
     """Instance line of one ota as the core wires it, with the tail net it draws from."""
     for line in core_lines():
         if line.split()[0].lower() == BLOCKS[name].lower():
@@ -145,7 +151,7 @@ def block_instance(name, netlist):
     else:
         raise BenchError(f"{CORE}: no instance {BLOCKS[name]}")
 
-    ports = subckt_ports(cell, netlist)
+    ports = subckt_ports(cell, netlists)
     if len(ports) != len(nodes):
         raise BenchError(f"{BLOCKS[name]}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
     held = []
@@ -177,7 +183,6 @@ def circuit_deck(mode, header, netlist):
     enables = {name: MODES[mode].get(name, 0) for name in ENABLES}
     lines = header_lines(f"Salquad responses: {mode} mode at the 1 MHz code", header, netlist)
     lines += [
-        f".include {CORE}",
         f".include {TOP}",
         f".include {PINS}",
         ".param " + " ".join(f"{name}={value}" for name, value in enables.items()),
@@ -302,6 +307,14 @@ def summary(mode, fitted, predicted):
             f" h {fitted['h']:+.3f} ({predicted['h']:.3f})")
 
 
+def core_origin(netlist):
+    """The title that the netlist gives the core, which says whether it was extracted."""
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith("* salquad_core"):
+            return line[2:]
+    return "salquad_core from the schematic"
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -311,6 +324,7 @@ def main():
     for path in (header, netlist, folder):
         if not Path(path).exists():
             raise BenchError(f"{path} does not exist")
+    print(f"core: {core_origin(netlist)}")
 
     # blocks
     values = {}

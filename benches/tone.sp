@@ -8,11 +8,13 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
 
 * differential tone on vcm, amp is the peak of inp - inn
+* uic starts the transient from the sin offset, so icm is given there as well as in dc
+.param icm=0
 ep dp 0 vcm 0 1
-vp dp dps dc 0 ac 0.5 sin(0 {amp / 2} {fsig})
+vp dp dps dc {icm} ac 0.5 sin({icm} {amp / 2} {fsig})
 XRP dps inp 0 rppd w=2u l=7.3u
 en dn 0 vcm 0 1
-vn dn dns dc 0 ac -0.5 sin(0 {-amp / 2} {fsig})
+vn dn dns dc {icm} ac -0.5 sin({icm} {-amp / 2} {fsig})
 XRN dns inn 0 rppd w=2u l=7.3u
 XCL out 0 cap_cmim w=36.5u l=36.5u
 

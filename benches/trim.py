@@ -15,7 +15,6 @@ DECK = """Salquad trim: band-pass f0 at code {code}, {temp} C
 .include "{header}"
 .temp {temp}
 .include "{netlist}"
-.include "{root}/cells/salquad_core.spice"
 .include "{root}/cells/salquad.spice"
 .include "{root}/benches/include/pins.inc"
 
@@ -162,7 +161,7 @@ def main():
 
     try:
         code = nearest_code(lambda candidate: bench.f0(candidate, TRIM_TEMP), TARGET_HZ)
-        print(f"trim code {code}")
+        print(f"code = {code}")
         f0 = {name: bench.f0(code, temp) for name, temp in TEMPERATURES.items()}
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -3,25 +3,42 @@
 
 * beta multiplier, K = 8, devices at the pair current density
 XM1 ng ng vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
-XM2 pg ng rs vss sg13_lv_nmos w=80u l=2u ng=8 ad=11.6p as=11.6p pd=100u ps=100u
-XR1 rs vss vss rppd w=0.5u l=18.1u b=3
-XM3 pg pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XM4 ng pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+XM2 s2 ng rs vss sg13_lv_nmos w=80u l=2u ng=8 ad=11.6p as=11.6p pd=100u ps=100u
+XR1 rs vss vss rppd w=0.5u l=17.8u b=3
 
-* start-up: su stays high until ng carries current
-XMS1 su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
-XMS2 su ng vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=2.9p as=2.9p pd=22u ps=22u
+* cascodes hold every drain of the loop off the supply
+XM2C pg vcb s2 vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+XM3 p3 pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM3C pg vcasp p3 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM4 p4 pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM4C ng vcasp p4 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* m2c gate: a replica of m1 under a narrow replica of m2c
+XM13 vcb pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM11 vcb vcb s12 vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XM12 s12 s12 vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+
+* start-up: a copy of the loop current against a weak sink; while the loop
+* is off, sen falls, su rises and pulls pg down. sensing ng instead left too
+* little on/off ratio at 85 C to fire at all
+XMS1 sen pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMS2 sen vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
+XMS4 su sen vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMS5 su sen vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMS3 pg su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.6u ps=1.6u
 
 * output copies, 1:1 for the dac reference, 4:3 for vcm
-XM5 ib_dac pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XM6 ib_vcm pg vdd vdd sg13_lv_pmos w=2.67u l=4u ng=1 ad=0.77p as=0.77p pd=5.9u ps=5.9u
+XM5 p5 pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM5C ib_dac vcasp p5 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM6 p6 pg vdd vdd sg13_lv_pmos w=5.33u l=4u ng=1 ad=1.55p as=1.55p pd=11.3u ps=11.3u
+XM6C ib_vcm vcasp p6 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* cascode gates: vcasp leaves about 0.25 V on the mirror devices, vcasn the same on the nmos side
-XM7 vcasp ng vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
-XM8 vcasp vcasp vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 ad=0.35p as=0.35p pd=2.98u ps=2.98u
-XM9 vcasn pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+* cascode gates, uncascoded so that they come up first after the start-up
+* pulls pg low; vcasp leaves about 0.3 V on the mirror devices
+XM9 vcasn pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XM10 vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.2u ps=1.2u
+XM7 vcasp vcasn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.2u ps=1.2u
+XM8 vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * wire loads
 XC1 ng vss cparasitic c=10f

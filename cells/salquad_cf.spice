@@ -53,10 +53,4 @@ XSD8 cn8 en8b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.
 XIP8 en8b en8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XIN8 en8b en8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
 
-* wire loads
-XC1 dcg vss cparasitic c=5f
-XC2 ib vss cparasitic c=5f
-XC3 vg vss cparasitic c=5f
-XC4 sp vss cparasitic c=5f
-XC5 nb vss cparasitic c=5f
 .ends salquad_cf

@@ -22,13 +22,8 @@ XO vdd vss vcm out to salquad_ota_out
 * integrating capacitors, 6 pf each, with a 1 kohm series rppd whose zero
 * cancels the lag that the follower and the ota mirrors keep at f0
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
-XR1 c1 vss vss rppd w=2u l=8u
+XR1 c1 vss vss rppd w=2u l=12u
 XC2 n2 c2 cap_cmim w=63.2u l=63.2u
-XR2 c2 vss vss rppd w=2u l=8u
+XR2 c2 vss vss rppd w=2u l=12u
 
-* wire loads
-XW1 x vss cparasitic c=20f
-XW2 n1 vss cparasitic c=20f
-XW3 n2 vss cparasitic c=15f
-XW4 out vss cparasitic c=30f
 .ends salquad_core

@@ -15,19 +15,19 @@ XMPCB db vcasp pb vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u p
 XMPBN pbn db vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCBN gn vcasp pbn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMNCD gn vcasn sn vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMND sn gn vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMND sn gn vss vss sg13_lv_nmos w=1.2u l=4u ng=1 ad=0.35p as=0.35p pd=2.98u ps=2.98u
 
 * o1, x1, the only loop output
 XMPA1 pa1 da vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCA1 o1 vcasp pa1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMNC1 o1 vcasn sn1 vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMN1 sn1 gn vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMN1 sn1 gn vss vss sg13_lv_nmos w=1.2u l=4u ng=1 ad=0.35p as=0.35p pd=2.98u ps=2.98u
 
 * taps into the output mirrors, copies of xmpa1 and xmn1, so the x8
 * copies load neither da nor gn and the loop keeps its phase
 XMPAT pat da vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMPCAT sa vcasp pat vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMNT snt gn vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNT snt gn vss vss sg13_lv_nmos w=1.2u l=4u ng=1 ad=0.35p as=0.35p pd=2.98u ps=2.98u
 XMNCT sb vcasn snt vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 
 * output mirrors: sa carries side a on nmos, sb carries side b on pmos, at
@@ -64,11 +64,4 @@ XSD16 cn16 en16b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd
 XIP16 en16b en16 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XIN16 en16b en16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
 
-* wire loads
-XC1 da vss cparasitic c=5f
-XC2 db vss cparasitic c=5f
-XC3 gn vss cparasitic c=5f
-XC4 tail vss cparasitic c=5f
-XC5 sa vss cparasitic c=5f
-XC6 sb vss cparasitic c=5f
 .ends salquad_ota

@@ -11,7 +11,4 @@ XM2 out out tail vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=6.1p as=7.3p pd=47u ps=55
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 ad=0.73p as=1.1p pd=5.6u ps=7.9u
 XM4 out d1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 ad=0.73p as=1.1p pd=5.6u ps=7.9u
 
-* wire loads
-XC1 d1 vss cparasitic c=5f
-XC2 tail vss cparasitic c=5f
 .ends salquad_ota_out

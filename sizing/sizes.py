@@ -18,21 +18,20 @@ F0_CODE = 18
 Q_CODE = 3
 F0_BITS = 5
 
-# dac units
-REF_FINGERS = 12
-UNIT = IB_REF / REF_FINGERS
-UNIT_WIDTH_UM = 1.0
+# dac units: every bank finger is 1u/4u on the ib line, four fingers a unit
+REF_FINGERS = 48
+FINGERS_PER_UNIT = 4
+UNIT = IB_REF * FINGERS_PER_UNIT / REF_FINGERS
+UNIT_WIDTH_UM = 4.0
 FIXED_UNITS = 2
 CORE_UNITS = F0_CODE + FIXED_UNITS
-OTA3_FINGERS = 14
-OTA3_LINE = IB_REF * (Q_CODE + 1) / 4
-OTA3_UNIT = OTA3_LINE / OTA3_FINGERS
-OTA_O_UNITS = 146
+OTA_O_UNITS_PER_STEP = 7
+OTA_O_UNITS = OTA_O_UNITS_PER_STEP * CORE_UNITS
 
 # branch currents
 CORE_SIDE = CORE_UNITS * UNIT / 2
-OTA3_SIDE = CORE_UNITS * OTA3_UNIT / 2
-OTA_A_SIDE = CORE_UNITS * OTA3_UNIT / 2
+OTA3_SIDE = CORE_SIDE * (Q_CODE + 1) / 4
+OTA_A_SIDE = OTA3_SIDE
 OTA_O_SIDE = OTA_O_UNITS * UNIT / 2
 CF_BANK = CORE_UNITS * UNIT
 CF_BIAS = CF_BANK / 2
@@ -172,7 +171,7 @@ def find_device(cells, cell, name):
 # devices
 
 def bank_rows(block, line_unit, prefix, code=F0_CODE):
-    density = line_unit / UNIT_WIDTH_UM
+    density = UNIT / UNIT_WIDTH_UM
     rows = [Row(block, "salquad_dac", f"{prefix}F", FIXED_UNITS * line_unit, density=density)]
     for bit in range(F0_BITS):
         if code >> bit & 1:
@@ -212,13 +211,11 @@ def device_rows():
         Row("bias", "salquad_bias", "XM4", IB_REF, GM_ID_LOAD, spread=True),
         Row("vcm", "salquad_vcm", "XM1", VCM_CURRENT, GM_ID_PAIR),
         Row("dac", "salquad_dac", "XMR", IB_REF, density=unit_density),
-        Row("dac", "salquad_dac", "XMQD", IB_REF, GM_ID_LOAD),
-        Row("dac", "salquad_dac", "XMR3", OTA3_LINE, density=OTA3_UNIT / UNIT_WIDTH_UM),
         *bank_rows("ota1 tail", UNIT, "XM1"),
-        *bank_rows("ota3 tail", OTA3_UNIT, "XM3"),
+        *bank_rows("ota3 tail", UNIT / FINGERS_PER_UNIT, "XM3"),
         *bank_rows("cf bias", UNIT, "XM4"),
-        *bank_rows("ota_a tail", OTA3_UNIT, "XM5"),
-        Row("ota_o tail", "salquad_dac", "XMO", OTA_O_UNITS * UNIT, density=unit_density),
+        *bank_rows("ota_a tail", UNIT / FINGERS_PER_UNIT, "XM5"),
+        *bank_rows("ota_o tail", OTA_O_UNITS_PER_STEP * UNIT, "XMO"),
         *ota_rows("ota1", "salquad_ota", CORE_SIDE),
         *ota_rows("ota3", "salquad_ota", OTA3_SIDE, full=False),
         *ota_rows("ota_a", "salquad_ota_in", OTA_A_SIDE, full=False),

@@ -1,0 +1,17 @@
+# draws doc/salquad_core.png from build/gds/salquad_core.gds; run by make layout-picture
+import os
+
+import pya
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(os.path.join(root, "build", "gds", "salquad_core.gds"), True)
+view.load_layer_props(layers)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(os.path.join(root, "doc", "salquad_core.png"), 900, 920)

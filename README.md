@@ -126,3 +126,13 @@ Run the tests of the measurement code:
 While designing, one bench at one corner: `make sim BENCH=ac CORNER=tt`. The
 gm/ID tables are built by `make gmid`, and `sizing/sizes.py` prints each
 device's width against the table.
+
+Three sweeps run outside CI, each on two cores, and write their tables to
+`build/sweeps/`. `make mismatch` runs the `ac` bench over 100 fixed-seed
+mismatch samples at tt and gives the mean, sigma and range of f0, Q, the gain
+at f0 and the DC offset of `out` against `vcm`. `make mismatch-tone` runs the
+tone bench over ten samples at slow_cold and fast_cold. `make crossings` runs
+`ac`, `loops`, `startup` and `tuning` at the crossings of the supply,
+temperature and passive ranges that `sweeps/crossings.toml` adds as corners,
+and `ac` and `tone` with both inputs at vcm - 50 mV and at vcm + 50 mV
+(`icm`, where a positive value lowers the inputs).
