@@ -4,7 +4,7 @@
 * beta multiplier, K = 8, devices at the pair current density
 XM1 ng ng vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 XM2 s2 ng rs vss sg13_lv_nmos w=80u l=2u ng=8 ad=11.6p as=11.6p pd=100u ps=100u
-XR1 rs vss vss rppd w=0.5u l=17.8u b=3
+XR1 rs vss vss rppd w=0.5u l=17.3u b=3
 
 * cascodes hold every drain of the loop off the supply
 XM2C pg vcb s2 vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u

@@ -22,8 +22,8 @@ XO vdd vss vcm out to salquad_ota_out
 * integrating capacitors, 6 pf each, with a 1 kohm series rppd whose zero
 * cancels the lag that the follower and the ota mirrors keep at f0
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
-XR1 c1 vss vss rppd w=2u l=12u
+XR1 c1 vss vss rppd w=2u l=15u
 XC2 n2 c2 cap_cmim w=63.2u l=63.2u
-XR2 c2 vss vss rppd w=2u l=12u
+XR2 c2 vss vss rppd w=2u l=15u
 
 .ends salquad_core

@@ -32,7 +32,7 @@ First review
      - serious
      - An input common mode of 0.5 V leaves OTA_A's tail without headroom at slow_cold.
      - Inputs at vcm ± 50 mV from a driver referenced to the ``vcm`` pin.
-     - Every filter bench drives the inputs from ``vcm``. The crossing run at vcm - 50 mV and vcm + 50 mV is not run yet.
+     - Every filter bench drives the inputs from ``vcm``. ``make crossings`` runs ``ac`` and ``tone`` with both inputs at vcm - 50 mV and vcm + 50 mV at slow_cold and fast_cold (extracted core). Covered, results in the README.
    * - DR4
      - serious
      - With the f0 code on OTA1 and OTA2 only, Q at the 250 kHz code is 0.25.
@@ -57,7 +57,7 @@ First review
      - moderate
      - Untrimmed f0 at fast_cold reaches 1.26 MHz to 1.28 MHz against 1.3 MHz.
      - The 1 MHz code aims at 0.97 MHz to 0.99 MHz at tt, tails keep 0.15 V.
-     - ``ac.f0_khz`` at every corner. Run, and missed at fast_cold (see the design failures), so the row is pending.
+     - ``ac.f0_khz`` at every corner. Missed at fast_cold in the first cut, met since the bias revision (DR13) on the extracted core. Covered.
    * - DR9
      - moderate
      - With Gm_o = 200 uS the output pole is 10.0 MHz to 10.6 MHz at slow_hot.
@@ -67,7 +67,7 @@ First review
      - moderate
      - Offset between OTA3 and OTA1 holds OTA3 off balance and makes HD2 near -39 dBc at -40 C under mismatch.
      - σ(Vos3 - Vos1) held to 1.5 mV by pair and mirror area.
-     - The tone bench over ten mismatch samples at slow_cold and fast_cold, a recorded make target. Not run yet.
+     - ``make mismatch-tone``: the tone bench over ten mismatch samples at slow_cold and fast_cold, recorded in the README with its misses.
 
 Second review
 -------------
@@ -90,4 +90,78 @@ Second review
      - serious
      - The configuration of kind models judges the schematic, so layout parasitics that move Q go unseen on the rows that the specification binds on the extracted core.
      - A configuration of kind analog for ``salquad_core`` runs the ac, trim, tone, noise and model rows with the extracted core inside the whole circuit, with DRC and LVS.
-     - Not built yet. The layout and its configuration stand in the pending list.
+     - ``signoff/salquad_core.toml`` (kind analog): DRC, LVS and ``core_q`` on the extracted core. ``signoff/salquad.toml`` lists the drawn core with its layout, so every row there runs on the extracted core, and the command benches include the netlist that signoff hands them. Covered.
+
+Revision after the first cut
+----------------------------
+
+The plan's revision made OTA_O's tail follow the f0 code and asked for a bias
+that rejects the supply. Its own review gave three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR13
+     - serious
+     - A beta multiplier cascoded on both sides stacks VGS, VSG and two saturation voltages, about 1.24 V at slow_cold against a 1.08 V supply.
+     - Only the wide device has a cascode (M2C), whose gate comes from a replica of M1 under a narrow replica of M2C, so that M2's drain sits near ng. The PMOS side uses wide-swing diodes on the existing vcasp. No branch stacks more than one VGS and two saturation voltages.
+     - ``startup`` and ``loops`` (bias loop gain) at every corner, ``deadstart`` at every corner, and ``ac`` at 1.08, 1.2 and 1.32 V at tt (README). Covered.
+   * - DR14
+     - moderate
+     - With OTA_O's tail on the f0 bank, the output pole and OTA_O's noise follow the code.
+     - The pole is held above 10 MHz at the codes that the trim picks. The trim picks code 14 at the fast corners, 20 at tt and 29 at the slow corners.
+     - Own rows ``output_pole`` (1 MHz code, every corner) and ``output_pole_trim_code`` (code 13, fast corners), own row ``noise_trim_code`` (code 13, tt). Covered.
+   * - DR15
+     - moderate
+     - H at f0 followed (code + 2), about 3 dB over the trim's codes.
+     - OTA_O's tail is an f0 bank of 7 units a code step, so H = 8 Gm_a / Gm_o holds at every code.
+     - Own rows ``gain_code_10`` and ``gain_code_28`` (``ac.gain_db``, tt). Covered.
+
+Review of the bias revision
+---------------------------
+
+The revised bias and tail bank were given to one reviewer who had no part in
+them, with the specification and the plan alone, to break at start-up, at
+headroom at slow_cold and in the loop's stability. The reviewer worked the
+cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR16
+     - serious
+     - The start-up sensed ng, whose on/off ratio is exp(ng / n UT), only about 36 at ff 85 C (ng 0.145 V). In the dead state the sense device still held su low, so the start-up could not fire. The ``startup`` bench at fast_hot confirmed it: su peaked at 1.1 mV and the bias started from leakage alone.
+     - The start-up senses the loop current: a copy of it on pg against a weak sink, and an inverter that drives the pull-down on pg. Its on/off ratio is that of a PMOS current against picoamperes.
+     - New bench ``deadstart``, own row ``startup_dead_loop``: every node of the loop held at the dead state with the supply up, at every corner. Covered.
+   * - DR17
+     - serious
+     - vcasn and vcasp come from strong-inversion diodes and move the wrong way with temperature, so a node between an NMOS and a PMOS cascode keeps only about 15 mV of window at ff, 1.08 V, 85 C (estimated with stand-in devices).
+     - None in the bias. The estimate used the bias devices as stand-ins for the served cascodes.
+     - ``make crossings`` runs ff, 1.08 V, 85 C with wcs passives (``ac``, ``loops``, ``startup``, ``tuning``, extracted core). Results in the README.
+   * - DR18
+     - minor
+     - At ss -40 C, M3 to M6 keep about 0.21 V across them against an estimated 0.16 V to 0.18 V of saturation voltage.
+     - None. All four share the same VSD, so their ratios hold even in triode.
+     - ``ac`` and ``startup`` at slow_cold. Covered.
+   * - DR19
+     - moderate
+     - Scaling the first cut's slow_hot f0 by the lower bias current gave 689 kHz, below 700 kHz.
+     - The bias resistor sets the 1 MHz code so that slow_hot and fast_cold keep like margins.
+     - ``ac.f0_khz`` at every corner, extracted core. Covered.
+   * - DR20
+     - moderate
+     - OTA_O's output pole is about 23 times f0, so about 6 MHz at the 250 kHz code and 2.2 MHz at code 0.
+     - None. A fixed floor under OTA_O's tail would make H move with the code again (DR15). The pole is held above 10 MHz at every code that the trim picks, and the README gives the pole against the code.
+     - Own rows ``output_pole`` and ``output_pole_trim_code`` (DR14). Covered at the trim's codes; below them the pole is stated, not gated.

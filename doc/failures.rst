@@ -255,3 +255,72 @@ a single run at fast_cold before OTA_O's tail went from 156 to 146 units and
 the pin levels began to follow the bench supply. The cause of the 3 dB change
 has not been analysed yet. A stretch row gates nothing; it stays printed as
 missed.
+
+Bias current followed the supply
+--------------------------------
+
+In the first cut the beta multiplier's current was 1.90, 1.98 and 2.05 uA at
+1.08, 1.2 and 1.32 V (tt, operating point), and f0 moved about 4.5 % each way
+with the supply alone. The drains of the wide device M2 and of the PMOS copy
+M4 followed the supply, and a few millivolts of drain-induced barrier lowering
+is several percent of the 70 mV across the resistor. M2 now has a cascode
+whose gate comes from a replica of M1 under a narrow replica of the cascode,
+so that M2's drain sits near ng, and the PMOS side uses wide-swing diodes on
+vcasp. The DAC reference copy and the vcm copy are cascoded too. The bias
+current now moves 0.25 % between 1.08 V and 1.32 V at every corner (operating
+point, schematic of the bias, dac and vcm). f0 at the 1 MHz code still moves
+1.8 % each way with the supply at tt (911.9, 929.1 and 944.8 kHz, ``ac``,
+extracted core). Runs with the supply of one block at a time moved showed
+the rest in OTA1 and OTA2: a pair's output conductance (about 1.3 uS against
+15.8 uS of its diode load) divides its current, and the tail units' drains
+follow the pair's drain-induced shift of its source. The ratio of f0 at
+fast_cold to f0 at slow_hot went from 1.84 to 1.66, and the untrimmed row is
+met with margins of about 5 % at both ends.
+
+Start-up did not fire at 85 C
+-----------------------------
+
+The start-up sensed ng with a wide NMOS. At ff and 85 C ng is only 145 mV,
+so the sense device's current falls by a factor of about 36 when the loop is
+off, which is not enough to let su rise against the weak pull-up. The
+``startup`` bench at fast_hot showed su peaking at 1.1 mV: the bias started
+from leakage and ramp coupling alone. The start-up now senses the loop's
+current, a PMOS copy on pg against a weak NMOS sink, through an inverter.
+The ``deadstart`` bench holds every node of the loop at the dead state with
+the supply up, and the bias settles within 2.6 us at fast_hot and 3.4 us at
+tt (schematic of the bias, extracted core).
+
+Q spread over the mismatch run
+------------------------------
+
+After the bias revision, forty mismatch samples at slow_cold gave a Q sigma
+of 5.7 % (``ac``, schematic, ``--samples 40``), so the ten-sample row could
+not keep a 3 % margin. Runs with the mismatch of one group of devices switched
+off (``mm_ok=0``, forty samples each) gave the shares: the OTA3 line of the
+tail bank (a copy of the reference, a PMOS diode, PMOS copies and the nb3
+diode, three mirror stages in weak inversion) about 3 %, the OTA NMOS mirrors
+(0.6/2 um) about 4 %, the current follower's mirrors about 3 %, and the pairs
+about 2.7 %. The tail bank now has no mirror between OTA3's tail and the
+others: every finger of every bank is a quarter unit on the reference line,
+and OTA3's and the input OTA's banks hold a finger for each quarter unit of
+every product of an f0 bit and a Q bit, switched by both. The OTA NMOS
+mirrors are 1.2/4 um. Sigma at slow_cold fell to 3.2 % (forty samples,
+schematic).
+
+Two more changes were tried and taken back. PMOS loads of 2.4/2 um and pairs
+of 20/4 um lowered the sigma by a further fraction of a percent, but their
+capacitance lagged the loop, Q rose to 1.26 at fast_hot, and the band-stop
+and all-pass responses no longer fitted a biquad. The current follower's NMOS
+mirror at 2.4/4 um did the same to the high-pass path.
+
+Loops bench on the drawn core
+-----------------------------
+
+``loops`` opened the output OTA's loop in a hand-kept copy of the core, which
+the drawn, flat core no longer matched, and its probes named schematic
+devices. It is now a command bench that makes the split copy from the netlist
+of the run: every NMOS of the extracted core whose gate is ``out`` is a
+finger of OTA_O's feedback device and gets a gate port of its own. The bias
+copy is made from the bias cell the same way. The hand-kept copies had
+already drifted from the cells (0.17 % in the output impedance under
+``--schematic``).

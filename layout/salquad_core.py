@@ -21,41 +21,50 @@ ISLAND_GAP = 0.66
 GROUP_GAP = 0.6
 TRACK_PITCH = 0.5
 SPINE_PITCH = 0.5
+FAST_PITCH = 1.5
 BLOCK_GAP = 2.0
 TAP_TOP = -0.64
 
-# rows: (well, tap net, groups); "*" is a dummy finger and "A|B" an interdigitated pair
+# rows: (well, tap net, groups); "*" is a dummy finger, "*NAME" a dummy shaped like NAME and "A|B" an
+# interdigitated pair. the output copies and their mirror lines sit at the spine end of each row, while
 # the pair sits next to its loads to keep da, db and gn short
 OTA = [
-    ("n", "vss", [["XSP8", "XSN8", "XSD8", "XIN8", "XSP16", "XSN16", "XSD16", "XIN16"],
-                  ["*", "XMNS", "XMN8", "XMN16", "*"], ["*", "XMNC8", "XMNC16", "XMNCS", "XMNCT", "XMNC1", "XMNCD", "*"],
-                  ["*", "XMND", "XMN1", "XMNT", "*"], ["*", "XM1|XM2", "*"]]),
+    ("p", "vdd", [["XSU8", "XIP8", "XSU16", "XIP16"], ["*", "XMPS", "XMP8", "XMP16", "*"],
+                  ["*", "XMPCS", "XMPCAT", "XMPC8", "XMPC16", "*"]]),
+    ("n", "vss", [["*", "XMNCT", "XMNCS", "XMNC8", "XMNC16", "*"], ["*", "XMNS", "XMN8", "XMN16", "*"],
+                  ["XSP8", "XSN8", "XSD8", "XIN8", "XSP16", "XSN16", "XSD16", "XIN16"],
+                  ["*", "XMNC1", "XMNCD", "*"], ["*", "XMND", "XMN1", "XMNT", "*"], ["*", "XM1|XM2", "*"]]),
     ("p", "vdd", [["*", "XMPA", "XMPB", "XMPBN", "XMPA1", "XMPAT", "*"],
-                  ["*", "XMPCA", "XMPCB", "XMPCBN", "XMPCA1", "XMPCAT", "XMPCS", "*"], ["*", "XMPS", "XMP8", "XMP16", "*"],
-                  ["*", "XMPC8", "XMPC16", "*"], ["XSU8", "XIP8", "XSU16", "XIP16"]]),
+                  ["*", "XMPCA", "XMPCB", "XMPCBN", "XMPCA1", "*"]]),
 ]
+
+# the second segment is filled with dummies, so that sa and sb run as in the other otas
 OTA_IN = [
-    ("n", "vss", [["XSP8", "XSN8", "XSD8", "XIN8"], ["*", "XMNS", "XMN8", "XMNL", "*"],
-                  ["*", "XMNC8", "XMNCS", "XMNCT", "XMNC1", "XMNCD", "*"], ["*", "XMND", "XMN1", "XMNT", "*"],
+    ("p", "vdd", [["XSU8", "XIP8", "*XSU8", "*XIP8"], ["*", "XMPS", "XMP8", "XMPL", "*"],
+                  ["*", "XMPCS", "XMPCAT", "XMPC8", "*XMPC8", "*"]]),
+    ("n", "vss", [["*", "XMNCT", "XMNCS", "XMNC8", "*XMNC8", "*"], ["*", "XMNS", "XMN8", "XMNL", "*"],
+                  ["XSP8", "XSN8", "XSD8", "XIN8"], ["*", "XMNC1", "XMNCD", "*"], ["*", "XMND", "XMN1", "XMNT", "*"],
                   ["*", "XM1|XM2", "*"]]),
     ("p", "vdd", [["*", "XMPA", "XMPB", "XMPBN", "XMPA1", "XMPAT", "*"],
-                  ["*", "XMPCA", "XMPCB", "XMPCBN", "XMPCA1", "XMPCAT", "XMPCS", "*"], ["*", "XMPS", "XMP8", "XMPL", "*"],
-                  ["*", "XMPC8", "*"], ["XSU8", "XIP8"]]),
+                  ["*", "XMPCA", "XMPCB", "XMPCBN", "XMPCA1", "*"]]),
 ]
 CF = [
-    ("n", "vss", [["XSP8", "XSN8", "XSD8", "XIN8"], ["*", "XMNB", "XMN8", "*"],
-                  ["*", "XMNC8", "XMNCB", "XMNCT", "XMNC1", "XMNCD", "*"], ["*", "XMND", "XMN1", "XMNT", "*"],
-                  ["*", "XMNG", "*"]]),
+    ("p", "vdd", [["XSU8", "XIP8"], ["*", "XMPS", "XMP8", "*"], ["*", "XMPCS", "XMPCN", "XMPC8", "*"]]),
+    ("n", "vss", [["*", "XMNCT", "XMNCB", "XMNC8", "*"], ["*", "XMNB", "XMN8", "*"], ["XSP8", "XSN8", "XSD8", "XIN8"],
+                  ["*", "XMNC1", "XMNCD", "*"], ["*", "XMND", "XMN1", "XMNT", "*"], ["*", "XMNG", "*"]]),
     ("p", "x", [["*", "XMCG", "*"]]),
-    ("p", "vdd", [["*", "XMPX", "XMPG", "XMPD", "XMP1", "XMPN", "*"],
-                  ["*", "XMPXC", "XMPGC", "XMPC1", "XMPCS", "XMPCN", "*"], ["*", "XMPS", "XMP8", "*"],
-                  ["*", "XMPC8", "*"], ["XSU8", "XIP8"]]),
+    ("p", "vdd", [["*", "XMPXC", "XMPGC", "XMPC1", "*"], ["*", "XMPX", "XMPG", "XMPD", "XMP1", "XMPN", "*"]]),
 ]
 OTA_OUT = [
     ("n", "vss", [["*", "XM1|XM2", "*"]]),
     ("p", "vdd", [["*", "XM3", "XM4", "*"]]),
 ]
 PLANS = {"salquad_ota": OTA, "salquad_ota_in": OTA_IN, "salquad_cf": CF, "salquad_ota_out": OTA_OUT}
+
+# nets whose wiring delays the filter paths, as block ports or inner nets, from the lowest track up; the
+# current follower's lines take the places of the ota lines they match
+FAST = ["da", "db", "gn", "dcg", "ox", "zx", "out", "o1", "x", "sa", "nb", "sb", "sp", "pat", "pn", "snt", "inp", "z1"]
+FILTER_NODES = ["out", "n1", "n2", "x"]
 
 # bottom to top, with the capacitors last
 STACK = ["XO", "XA", "X1", "X2", "X3", "XF"]
@@ -152,10 +161,15 @@ class Row:
                 square(cell, VIA1, x, via, 0.095)
                 self.pins.append((x, via, net))
 
-        for x, net in zip(xs, gates):
+        # adjacent gates of one net share a poly bar and one riser
+        for i, (x, net) in enumerate(zip(xs, gates)):
             x += pitch / 2
             box(cell, POLY, x - length / 2, bottom - 0.18, x + length / 2, via)
             box(cell, POLY, x - max(length, 0.3) / 2, via - 0.15, x + max(length, 0.3) / 2, via + 0.15)
+            if gates[i + 1:i + 2] == [net]:
+                box(cell, POLY, x, via - 0.15, x + pitch, via + 0.15)
+            if gates[i - 1:i] == [net]:
+                continue
             square(cell, CONT, x, via, 0.08)
             box(cell, METAL1, x - 0.105, via - 0.145, x + 0.105, via + 0.305)
             square(cell, VIA1, x, via, 0.095)
@@ -172,6 +186,11 @@ class Row:
         columns = [drain if i % 2 else source for i in range(count + 1)]
         return columns, [gate] * count, device["w"] / count, device["l"]
 
+    def dummy(self, name, tap):
+        device = self.elements[name]
+        count = fingers(device)
+        return [tap] * (count + 1), [tap] * count, device["w"] / count, device["l"]
+
     def pair(self, names):
         a, b = (self.elements[name] for name in names)
         assert a["nets"][2] == b["nets"][2] and fingers(a) == fingers(b) and fingers(a) % 2 == 0, names
@@ -187,8 +206,8 @@ class Row:
         cell, start = self.cell, self.x
         x, top, last = start + 1.2, 0.3, None
         for group in groups:
-            strips = [self.pair(item.split("|")) if "|" in item else None if item == "*" else self.device(item)
-                      for item in group]
+            strips = [self.pair(item.split("|")) if "|" in item else None if item == "*" else
+                      self.dummy(item[1:], tap) if item[0] == "*" else self.device(item) for item in group]
             for i, strip in enumerate(strips):
                 if strip is None:
                     _, _, width, length = strips[i + 1] if i == 0 else strips[i - 1]
@@ -222,9 +241,23 @@ def route(cell, pins, ports, base, drops=()):
     for x, _, net in [*pins, *drops]:
         spans[net] = min(spans.get(net, (x, x))[0], x), max(spans.get(net, (x, x))[1], x)
 
-    # short inner nets take the lowest tracks, so the loop nodes get short risers
-    nets = sorted(spans, key=lambda net: (net in ports, spans[net][1] - spans[net][0], net))
-    tracks = {net: base + i * TRACK_PITCH for i, net in enumerate(nets)}
+    # fast nets take the lowest levels, set apart from each other and from the rest; nets that keep
+    # clear of each other along the row share a level
+    tracks, levels = {}, []
+    for net in [net for net in FAST if net in spans]:
+        left, right = 0 if net in ports else spans[net][0], spans[net][1]
+        level = next(i for i, used in enumerate(levels + [[]])
+                     if all(right + FAST_PITCH < start or left - FAST_PITCH > end for start, end in used))
+        if level == len(levels):
+            levels.append([])
+        levels[level].append((left, right))
+        tracks[net] = base + level * FAST_PITCH
+
+    # short inner nets come next, so that they get short risers
+    y = base + len(levels) * FAST_PITCH
+    for net in sorted(set(spans) - set(tracks), key=lambda net: (net in ports, spans[net][1] - spans[net][0], net)):
+        tracks[net] = y
+        y += TRACK_PITCH
     for x, y, net in pins:
         box(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, tracks[net] + 0.145)
         square(cell, VIA2, x, tracks[net], 0.095)
@@ -330,8 +363,11 @@ def main():
     library.add(caps[0])
 
     inner = sorted({net for element in core["elements"].values() for net in element["nets"]} - set(core["ports"]))
-    nets = ["x", "n1", "n2", "out"] + [net for net in core["ports"] + inner if net not in ("x", "n1", "n2", "out")]
-    spine = {net: -1.0 - i * SPINE_PITCH for i, net in enumerate(nets)}
+    nets = FILTER_NODES + [net for net in core["ports"] + inner if net not in FILTER_NODES]
+    spine, left = {}, -1.0
+    for net in nets:
+        spine[net] = left
+        left -= FAST_PITCH if net in FILTER_NODES else SPINE_PITCH
     reach = {}
     y = 0.0
     for name in STACK + ["caps"]:
