@@ -84,7 +84,7 @@ Second review
    * - DR11
      - serious
      - Gm_a is fixed, so at a low f0 code or a high Q OTA3's tail is smaller than the input current it must return. At f0 code 2 and Q code 0 OTA3's tail is about a quarter of the nominal one and the band-pass output clips for a 10 mV input.
-     - OTA_A's tail is a copy of OTA3's bank, so Ii follows OTA3's tail at every code and Q code. H then follows gm3 and is 1 only at Q code 3 and the 1 MHz code: the tone bench gives -11.9 dB at f0 code 2 and -10.0 dB at Q code 0 at tt (schematic, the run of the results table in the README). The fixed output OTA keeps the output pole in place.
+     - OTA_A's tail is a copy of OTA3's bank, so Ii follows OTA3's tail at every code and Q code. H then follows gm3 and is 1 only at Q code 3 and the 1 MHz code: the tone bench gives -11.9 dB at f0 code 2 and -10.0 dB at Q code 0 at tt (schematic, the first cut's sign-off run). The fixed output OTA kept the output pole in place; since the revision OTA_O's tail follows the f0 code (DR14, DR15), and H is -10.8 dB at Q code 0 and holds over the f0 codes (``ac``, tt, extracted, README).
      - Own rows ``thd_low_code`` and ``thd_high_q``: the tone bench at f0 code 2 (about 270 kHz at tt) and at Q code 0, 10 mV, at tt. Covered.
    * - DR12
      - serious

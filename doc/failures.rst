@@ -83,10 +83,9 @@ device, so its current is UT ln K / R and a pair's transconductance is
 ln K / (n² R). The slope factor n moves with process and temperature, and gm R
 varied from 1.52 at slow_hot to 1.72 at fast_cold. The fix planned is a PMOS
 beta multiplier whose wide device has its own well, which removes one factor
-of n. The row stays pending until that is built and run. After the output copies moved
+of n. The row stayed pending until the bias revision (see "Bias current followed the supply"). After the output copies moved
 outside the loop, the figures are 736.5 kHz at slow_hot and 1357.6 kHz at
-fast_cold (``ac``, schematic, the sign-off run of the README's results
-table).
+fast_cold (``ac``, schematic, the clean-clone sign-off run of the first cut).
 
 A PMOS beta multiplier was tried as the first attempt at this row. Its wide
 device sat in its own well and the copies came from the NMOS line. The spread
@@ -250,11 +249,12 @@ Stretch THD at 30 mV missed at fast_cold
 ----------------------------------------
 
 The stretch row for a 30 mV tone gives -39.6 dBc at fast_cold in the sign-off
-run of the README's results table (``tone``, schematic), against -42.6 dBc in
+run of the first cut (``tone``, schematic), against -42.6 dBc in
 a single run at fast_cold before OTA_O's tail went from 156 to 146 units and
 the pin levels began to follow the bench supply. The cause of the 3 dB change
 has not been analysed yet. A stretch row gates nothing; it stays printed as
-missed.
+missed. After the bias revision and the drawn core it gives -38.6 dBc at
+fast_cold (``tone``, extracted core, the run of the README's results table).
 
 Bias current followed the supply
 --------------------------------
@@ -324,3 +324,45 @@ finger of OTA_O's feedback device and gets a gate port of its own. The bias
 copy is made from the bias cell the same way. The hand-kept copies had
 already drifted from the cells (0.17 % in the output impedance under
 ``--schematic``).
+
+Band-stop and all-pass on the drawn core
+----------------------------------------
+
+On the first extracted core the responses bench gave no figure: the
+band-stop and all-pass responses missed the biquad fit by 0.116 and 0.120 of
+their peak against at most 0.05 (``responses``, tt). The extraction put
+544 fF on ``out``, 204 fF on ``x`` and 50 fF to 70 fF on each output-mirror
+line, against estimated wire loads of 5 fF to 30 fF, and it raised Q by 4 %
+to 6 %. Four changes brought the fits back:
+
+* each row of the layout starts at the spine with its output copies, the
+  phase-setting nets take the lowest tracks, and adjacent gates of one net
+  share a strap, which cut ``out`` to 100 fF, ``x`` to 96 fF and the mirror
+  lines to 14 fF to 20 fF, with the lines of OTA_A and OTA3 within 1 fF of
+  each other (band-stop fitted, all-pass 0.0505);
+* the current follower's bias bank doubled (8 fingers a unit), which halves
+  the lag of its input at ``x`` (band-stop 0.0765 to 0.060 before the wiring
+  cut);
+* the series resistors went from 8 um to 15 um (about 1.9 kohm), which both
+  fits the all-pass (0.0552 at 10 um, passing at 15 um) and takes back the Q
+  that the layout added.
+
+A tripled follower bias (12 fingers a unit) made the all-pass worse (0.0515)
+and was taken back. The worst deviation is now 6.23 % at tt (``responses``,
+extracted core), against 4.9 % on the schematic.
+
+Distortion over the mismatch run
+--------------------------------
+
+``make mismatch-tone`` gives -55.8 dBc and -55.7 dBc at the nominal point of
+slow_cold and fast_cold, but two of its twenty samples miss -40 dBc at 10 mV:
+-38.8 dBc at slow_cold, sample 3, and -39.98 dBc at fast_cold, sample 3
+(``tone``, extracted core). The loop holds OTA3's pair off balance by the
+offset between OTA3 and OTA1, which makes second harmonic (design-review
+finding DR10). With 10/2 um pairs, 1.2/1 um PMOS loads and 1.2/4 um NMOS
+mirrors, the kit's mismatch coefficients give an offset sigma of about
+1.6 mV for one OTA, so about 2.3 mV for the difference of two, against the
+1.5 mV that DR10 allows (estimate by hand, not simulated). Pairs of 20/4 um and loads of 2.4/2 um were tried
+for the Q spread and taken back (see "Q spread over the mismatch run"),
+because their capacitance raised Q and broke the response fits. The miss
+stays in the pending list.
