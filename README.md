@@ -154,7 +154,20 @@ Every figure meets the limit of its row. The ff, 1.08 V, 85 C crossing is the
 case of design-review finding DR17, and its cascodes hold. The Q shift over
 the codes comes within 0.5 points of 10 % at ff, 1.32 V, 85 C.
 
-CM_TABLE
+With both inputs moved off `vcm` (design-review finding DR3, `signoff sim
+sweeps/crossings.toml ac` and `tone` with `icm`, extracted core):
+
+| corner, input common mode | f0 (kHz) | Q | ac gain (dB) | THD, 10 mV (dBc) | tone gain (dB) |
+|---|---|---|---|---|---|
+| slow_cold, vcm + 50 mV | 741.0 | 0.966 | +0.33 | -55.3 | +0.35 |
+| slow_cold, vcm - 50 mV | 741.0 | 0.966 | -0.08 | -56.4 | -0.07 |
+| fast_cold, vcm + 50 mV | 1223.5 | 0.981 | +0.58 | -55.2 | +0.61 |
+| fast_cold, vcm - 50 mV | 1223.4 | 0.981 | +0.20 | -56.3 | +0.22 |
+
+The common mode moves the gain by about 0.4 dB and nothing else. At f0 code 2
+the tone's gain reaches +1.87 dB at fast_cold with the inputs at vcm + 50 mV
+and THD stays at -50.1 dBc or below; at Q code 0 THD stays at -52.1 dBc or
+below (same runs).
 
 ### Drawn core
 
