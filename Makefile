@@ -5,13 +5,15 @@ VENV_STAMP := $(VENV)/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/gds/salquad_core.gds
 DAC := build/cells/salquad_dac.spice
+MODEL := build/model/model.osdi
+PLOTS := build/plots
 CORNER ?= tt
 BENCH ?=
 
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK ?= 1
 
-.PHONY: venv test gmid ctrl sim mismatch mismatch-tone crossings signoff layout layout-picture clean
+.PHONY: venv test gmid ctrl flow ctrl-netlist model model-thd trim-table sim mismatch mismatch-tone crossings signoff layout layout-picture plots clean
 
 venv: $(VENV_STAMP)
 
@@ -36,6 +38,13 @@ $(DAC): cells/salquad_dac.py
 $(LAYOUT): layout/salquad_core.py $(wildcard cells/*.spice) $(VENV_STAMP)
 	$(PYTHON) layout/salquad_core.py
 
+model: $(MODEL)
+
+# signoff loads the compiled model but never builds it
+$(MODEL): model/salquad.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 layout-picture: $(LAYOUT)
 	klayout -zz -r layout/salquad_core_picture.py
 
@@ -44,6 +53,31 @@ gmid: venv
 
 ctrl:
 	bash benches/ctrl_bench.sh
+
+ORFS_HOME := $(or $(FLOW_HOME),/opt/orfs/flow)
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_NETLIST := build/ctrl/salquad_ctrl.spice
+CTRL_SYNTH := build/ctrl/synth
+CTRL_SYNTH_RESULTS := $(CTRL_SYNTH)/results/ihp-sg13g2/salquad_ctrl/base
+
+flow:
+	bash flow/ctrl_flow.sh
+
+ctrl-netlist: $(CTRL_NETLIST)
+
+# the flow's own synthesis, written out in the kit's cells for ngspice
+$(CTRL_NETLIST): rtl/salquad_ctrl.sv flow/config.mk flow/salquad_ctrl.sdc flow/ctrl_cdl.tcl flow/ctrl_spice.py
+	@test -f $(ORFS_HOME)/Makefile || { echo "ctrl-netlist: no OpenROAD flow at $(ORFS_HOME), set FLOW_HOME" >&2; exit 1; }
+	@test -f $(STDCELL)/cdl/sg13g2_stdcell.cdl || { echo "ctrl-netlist: no sg13g2_stdcell under $(STDCELL), set PDK_ROOT" >&2; exit 1; }
+	rm -rf $(CTRL_SYNTH)
+	mkdir -p $(CTRL_SYNTH)
+	FLOW_HOME=$(ORFS_HOME) $(MAKE) -C $(CTRL_SYNTH) -f $(ORFS_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(CTRL_SYNTH) synth \
+		>$(CTRL_SYNTH)/synth.log 2>&1 || { tail -n 30 $(CTRL_SYNTH)/synth.log >&2; exit 1; }
+	SYNTH_ODB=$(CTRL_SYNTH_RESULTS)/1_synth.odb CDL_MASTERS=$(STDCELL)/cdl/sg13g2_stdcell.cdl \
+		CDL_OUT=$(CTRL_SYNTH)/salquad_ctrl.cdl openroad -exit -no_init flow/ctrl_cdl.tcl \
+		>$(CTRL_SYNTH)/cdl.log 2>&1 || { tail -n 30 $(CTRL_SYNTH)/cdl.log >&2; exit 1; }
+	$(PYTHON_SYSTEM) flow/ctrl_spice.py $(CTRL_SYNTH)/salquad_ctrl.cdl $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 sim: venv layout
 	@test -n "$(BENCH)" || { echo "sim: set BENCH, for example make sim BENCH=ac" >&2; exit 1; }
@@ -58,8 +92,23 @@ mismatch-tone: venv layout
 crossings: venv layout
 	PYTHONPATH=. $(PYTHON) sweeps/crossings.py
 
+model-thd: venv layout $(MODEL)
+	PYTHONPATH=. $(PYTHON) sweeps/model_records.py thd
+
+trim-table: venv layout $(MODEL)
+	PYTHONPATH=. $(PYTHON) sweeps/model_records.py trim
+
+# a missed row makes signoff sim exit with 1 and still leaves its curves, so only
+# a higher status stops here. plots.py fails on a run that printed no figures.
+plots: venv layout $(MODEL)
+	signoff sim signoff/salquad.toml ac --corner tt,slow_cold,slow_hot,fast_cold,fast_hot \
+		--samples 0 --at code=18 -j 2 --out $(PLOTS)/ac || [ $$? -eq 1 ]
+	signoff sim signoff/salquad.toml responses tuning noise model --corner tt \
+		--samples 0 --at code=18 -j 2 --out $(PLOTS)/tt || [ $$? -eq 1 ]
+	PYTHONPATH=. $(PYTHON) doc/plots.py --runs $(PLOTS)
+
 # every configuration runs even after a failure
-signoff: venv layout $(DAC)
+signoff: venv layout $(DAC) $(MODEL) ctrl-netlist
 	@status=0; \
 	if [ -z "$(CONFIGS)" ]; then \
 		echo "signoff: no configuration in signoff/ besides the limits files" >&2; status=1; \

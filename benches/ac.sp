@@ -23,6 +23,7 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 
 .control
 ac dec 400 100k 10meg
+write ac.raw v(out)
 let mag = vdb(out)
 meas ac peak_db max mag
 let edge = peak_db - 3

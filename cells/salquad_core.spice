@@ -19,7 +19,7 @@ XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 * output resistor
 XO vdd vss vcm out to salquad_ota_out
 
-* integrating capacitors, 6 pf each, with a 1 kohm series rppd whose zero
+* integrating capacitors, 6 pf each, with a 2 kohm series rppd whose zero
 * cancels the lag that the follower and the ota mirrors keep at f0
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
 XR1 c1 vss vss rppd w=2u l=15u

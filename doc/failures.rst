@@ -366,3 +366,33 @@ mirrors, the kit's mismatch coefficients give an offset sigma of about
 for the Q spread and taken back (see "Q spread over the mismatch run"),
 because their capacitance raised Q and broke the response fits. The miss
 stays in the pending list.
+
+Model f0 above the drawn core
+-----------------------------
+
+The first cut of the model took every block parameter from block runs of the
+schematic cells and added the extracted wiring of ``n1``, ``n2``, ``x`` and
+``out``. Its band-pass f0 sat 1.5 % to 2.6 % above the extracted core
+(``model``, five corners, worst at fast_hot), against 0.4 % to 1.5 % above the
+schematic core. Adding the extracted capacitors of each block's named inner
+nets to its schematic cell raised the mirror lag from 6.1 ns to 7.3 ns and
+moved the model further up, to 3.1 % at fast_hot, because a lag in OTA3
+shortens the loop's second-order term. Without any wiring capacitor the
+extracted core still gave 962.9 kHz at tt against 976.4 kHz on the schematic,
+so the drawn devices themselves, and the nets that the extraction leaves
+unnamed, carried the difference. The bench now cuts each block out of the
+flat extraction (every device on one of its named inner nets, on its tail net
+or on an unnamed net that such a device reaches, with the capacitors on those
+nets) and runs the block there. The model's f0 lies 0.37 % to 1.21 % above the
+extracted core (``model``, five corners).
+
+Negative capacitances in the model's block runs
+-----------------------------------------------
+
+The output OTA's admittance at 1 MHz has a negative imaginary part, because
+its mirror lag makes the diode-connected pair look inductive (-57 fF at tt),
+and at f0 code 0 the current follower's input does the same (-6 fF at tt).
+The model first bounded both capacitances at zero, so ngspice stopped the
+model's analysis with an ``OSDI setup_model`` error. Both are now signed, and
+each node still carries a positive total with the copies, the wiring and the
+load.

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Turn the OpenROAD CDL of salquad_ctrl into a netlist that ngspice simulates.
+
+Usage: ctrl_spice.py CDL STDCELL_SPICE OUTPUT
+"""
+
+import re
+import sys
+
+DESIGN = "salquad_ctrl"
+
+# ports in the order of the RTL, supplies last
+PORTS = (
+    ["clk", "rst_n", "load"]
+    + [f"f0_code_{bit}" for bit in range(5)]
+    + [f"q_code_{bit}" for bit in range(3)]
+    + [f"mode_{bit}" for bit in range(3)]
+    + [f"f0_sel_{bit}" for bit in range(5)]
+    + [f"q_sel_{bit}" for bit in range(3)]
+    + ["en_a8", "en_lp8", "en_bp8", "en_bp16", "en_hp8"]
+)
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+
+def fail(message):
+    sys.stderr.write(f"ctrl_spice: {message}\n")
+    sys.exit(1)
+
+
+def logical_lines(text):
+    """Lines with their continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                fail("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def net_name(name):
+    """A bus bit such as f0_sel[3] becomes f0_sel_3, supplies become ports."""
+    if name in SUPPLIES:
+        return SUPPLIES[name]
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        fail(f"net name {name!r} has characters that ngspice may misread")
+    return name
+
+
+def instance_name(name, used):
+    """Instance names lose the escapes and $ signs of the synthesis names."""
+    clean = "X" + re.sub(r"[^A-Za-z0-9_]+", "_", name[1:]).strip("_")
+    if clean.lower() in used:
+        fail(f"instance name {clean} is not unique")
+    used.add(clean.lower())
+    return clean
+
+
+def read_design(path):
+    with open(path) as handle:
+        lines = logical_lines(handle.read())
+    ports = None
+    instances = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if fields[1] != DESIGN:
+                fail(f"unexpected subcircuit {fields[1]} in {path}")
+            ports = fields[2:]
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            instances.append(fields)
+        elif inside:
+            fail(f"unexpected line in {path}: {line}")
+    if ports is None:
+        fail(f"no subcircuit {DESIGN} in {path}")
+    if not instances:
+        fail(f"subcircuit {DESIGN} in {path} has no cells")
+    return ports, instances
+
+
+def read_cells(path):
+    """Every subcircuit of the cell library, as its lines."""
+    with open(path) as handle:
+        lines = logical_lines(handle.read())
+    cells = {}
+    current = None
+    for line in lines:
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            current = line.split()[1]
+            cells[current] = [line]
+        elif keyword == ".ends":
+            if current is None:
+                fail(f".ends without .subckt in {path}")
+            cells[current].append(".ends")
+            current = None
+        elif current is not None:
+            cells[current].append(line)
+    return cells
+
+
+def cell_order(masters, cells):
+    """The cells in use, with any subcircuit that they call, callees first."""
+    order = []
+
+    def visit(name):
+        if name in order:
+            return
+        if name not in cells:
+            fail(f"cell {name} is not in the cell library")
+        for line in cells[name][1:-1]:
+            fields = line.split()
+            if fields[0].lower().startswith("x"):
+                callee = [field for field in fields[1:] if "=" not in field][-1]
+                if callee in cells:
+                    visit(callee)
+        order.append(name)
+
+    for name in sorted(masters):
+        visit(name)
+    return order
+
+
+def main():
+    if len(sys.argv) != 4:
+        fail("usage: ctrl_spice.py CDL STDCELL_SPICE OUTPUT")
+    cdl_path, cells_path, out_path = sys.argv[1:]
+
+    ports, instances = read_design(cdl_path)
+    cells = read_cells(cells_path)
+
+    found = sorted(net_name(port) for port in ports)
+    if found != sorted(PORTS):
+        fail(f"ports of {DESIGN} differ from the RTL: {' '.join(found)}")
+
+    used = set()
+    body = []
+    masters = set()
+    for fields in instances:
+        master = fields[-1]
+        pins = [net_name(net) for net in fields[1:-1]]
+        if master not in cells:
+            fail(f"cell {master} is not in the cell library")
+        expected = len(cells[master][0].split()) - 2
+        if len(pins) != expected:
+            fail(f"{fields[0]} has {len(pins)} pins, {master} has {expected}")
+        masters.add(master)
+        body.append(" ".join([instance_name(fields[0], used)] + pins + [master]))
+
+    out = [
+        f"* generated by flow/ctrl_spice.py from the OpenROAD CDL of the synthesised {DESIGN}, do not edit",
+        "",
+        "* cells of the kit's standard cell library",
+    ]
+    for name in cell_order(masters, cells):
+        out += cells[name] + [""]
+    out.append(f".subckt {DESIGN} " + " ".join(PORTS + ["vdd", "vss"]))
+    out += body
+    out.append(f".ends {DESIGN}")
+
+    with open(out_path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+* salquad_bias

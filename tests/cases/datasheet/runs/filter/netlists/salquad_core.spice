@@ -1,0 +1,1 @@
+* salquad_core, extracted by Magic
