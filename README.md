@@ -26,14 +26,18 @@ output OTA wired as a resistor.
 ## Results
 
 The table holds the figures of `signoff run signoff/salquad.toml` at the
-commit "Core wiring cut, series resistors and bias resistor recentred, output
-OTA bank at 26 fingers a step, dead-loop start-up bench, design review and
-failure notes", over the five corners of the specification (tt, slow_cold,
+commit "Verilog-A model with block runs cut out of the extracted core,
+control block through the OpenROAD flow and in the power bench, plots and
+datasheet draft", over the five corners of the specification (tt, slow_cold,
 slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples where a row
-asks for them. Every figure comes from the drawn core extracted by Magic
-inside the whole circuit, with the bias, vcm generator and tail bank as
-schematics (signoff's own row lines call these figures "on the schematic",
-see `signoff/pending`). The Verilog-A model is not built.
+asks for them. The run ends in `SIGNOFF PASS`. Every filter figure comes from
+the drawn core extracted by Magic inside the whole circuit, with the bias,
+vcm generator and tail bank as schematics (signoff's own row lines call these
+figures "on the schematic", see `signoff/pending`). The model row sets the
+Verilog-A model against the same netlist, and the control rows come from the
+RTL in Icarus, the routed block and, in the power bench, the synthesised
+netlist in the kit's standard cells as transistors. The datasheet
+`doc/datasheet.md` holds the minimum, typical and maximum of every row.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -46,12 +50,15 @@ see `signoff/pending`). The Verilog-A model is not built.
 | Q shift from 250 kHz to 1 MHz | at most 10 % | 8.48 % | fast_hot | met |
 | THD, 10 mV at f0 | at most -40 dBc | -55.7 dBc | fast_cold | met |
 | output noise, 1 kHz to 10 MHz | at most 250 uVrms | 232.1 uVrms (211.3 at tt) | slow_hot | met |
-| supply power, worst response | at most 200 uW | 172.4 uW (AP) | tt | met |
+| supply power, worst response | at most 200 uW | 172.6 uW (BS, control logic included) | tt | met |
 | gain at f0 from power-up | -2 to 2 dB | -0.72 dB (-0.72 to +0.42) | slow_hot | met |
 | phase margin | at least 60 deg | 90.6 deg | fast_cold | met |
 | bias settling after the supply ramp | at most 20 us | 3.64 us | slow_cold | met |
 | five responses against equation (12) | at most 10 % | 6.23 % | tt | met |
+| model f0 against the transistors | at most 4 % | 1.21 % (0.37 to 1.21) | fast_hot | met |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
+| worst slack of the routed control block, 5 % derate | at least 0 ns | 0.157 ns (hold) | fast Liberty corner | met |
+| routing violations of the control block | 0 | 0 | OpenROAD | met |
 | THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -57.0 dBc | tt | met |
 | THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -56.1 dBc | tt | met |
 | gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.43 and -0.87 dB | tt | met |
@@ -59,20 +66,26 @@ see `signoff/pending`). The Verilog-A model is not built.
 | output pole, 1 MHz code (own row) | at least 10 MHz | 15.4 MHz | slow_cold | met |
 | output pole, f0 code 13 (own row) | at least 10 MHz | 19.9 MHz | fast_cold | met |
 | bias start from a dead loop (own row) | at most 20 us | 4.94 us | slow_cold | met |
+| control outputs at a wrong level, logic in transistors (own row) | 0 | 0 | every corner | met |
 | THD, 30 mV at f0 (stretch) | at most -40 dBc | -38.6 dBc | fast_cold | missed |
 | trimmed f0 within 5 % (stretch) | at most 5 % | 2.17 % | fast_cold | met |
 
-On the schematic core at the same commit (`signoff sim ... ac --schematic`),
-f0 at the 1 MHz code spans 756.4 kHz (slow_cold) to 1254.4 kHz (fast_cold),
-and Q over the ten mismatch samples spans 0.943 to 1.022 over the five
-corners.
+On the schematic core (`signoff sim ... ac --schematic`, at the commit "Core
+wiring cut, series resistors and bias resistor recentred, output OTA bank at
+26 fingers a step, dead-loop start-up bench, design review and failure
+notes", whose circuit is the same), f0 at the 1 MHz code spans 756.4 kHz
+(slow_cold) to 1254.4 kHz (fast_cold), and Q over the ten mismatch samples
+spans 0.943 to 1.022 over the five corners.
 
 The drawn core passes `signoff run signoff/salquad_core.toml`: the kit's DRC
 with no error, an LVS match, and `core_q` on the extracted core at every
 corner (figures under "Drawn core"). The smallest margins are the noise at
 slow_hot, 7 % below 250 uVrms, and the Q shift over the codes at fast_hot,
-1.5 points below 10 %. The trim picks code 14 at the fast corners, 20 at tt
-and 29 at the slow corners (`trim`, extracted). The open rows, with their
+1.5 points below 10 %. The trim picks code 13 at the fast corners, 19 at tt
+and 28 at the slow corners (`trim`, extracted). The planted faults are all
+caught: a Q scaling slip in the tail bank generator and a current follower
+whose z1 mirror is drawn twice as wide (both by `q_nominal`), and a reserved
+mode decoded as band-pass (by `ctrl_bench`). The open items, with their
 reasons, are listed in `signoff/pending`, and the design failures met so far
 in `doc/failures.rst`.
 
@@ -103,7 +116,7 @@ at the commit of the results table).
 | output noise (uVrms) | | 282.7 | 232.8 | 211.3 | 187.3 | |
 
 At code 6 the pole falls under 10 MHz and the noise rises above 250 uVrms.
-The trim never picks codes below 14, and the specification's noise limit
+The trim never picks codes below 13, and the specification's noise limit
 applies at the 1 MHz code.
 
 ### Mismatch
@@ -175,7 +188,7 @@ The biquad core `salquad_core` (the four OTAs, OTA_O, the current follower,
 C1, C2 and their series resistors) is drawn by `layout/salquad_core.py`, a
 gdstk script that `make layout` runs to write `build/gds/salquad_core.gds`
 from the device sizes in `cells/`. Its area is 60,703 um2 (237 um by
-256 um), a third of it the two 63.2 um cap_cmim squares. `make layout-picture`
+256 um), about 13 % of it the two 63.2 um cap_cmim squares. `make layout-picture`
 draws `doc/salquad_core.png`.
 
 ![salquad_core](doc/salquad_core.png)
@@ -193,7 +206,7 @@ identical and routed alike, and the current follower's common-gate device
 sits in its own well tied to `x`.
 
 `signoff run signoff/salquad_core.toml` (kind analog) gives no error in the
-kit's KLayout DRC, an LVS match of 218 devices in netgen, and `core_q` met on
+kit's KLayout DRC, an LVS match in netgen (199 devices and 19 ports, as signoff counts them), and `core_q` met on
 the extracted core at every corner: 0.972 at tt, 0.966 at slow_cold, 0.968 at
 slow_hot, 0.981 at fast_cold and 0.998 at fast_hot. The planted layout fault
 (`tests/faults/layout_crossed_pair.patch`, crossed drains of every
@@ -208,6 +221,51 @@ beside wide Metal1 to TopMetal2 lines. The kit's DRC deck, which signoff runs
 on the drawn core, holds both rules, and the project writes no check that its
 sign-off makes, so no such script is kept here. The core passes that deck
 with no error.
+
+### Verilog-A model
+
+`model/salquad.va` models the whole filter by its equations: each OTA a
+tanh transconductor after a mirror lag, with its output resistance and node
+capacitances, the current follower a current gain with its input and output
+resistance, OTA_O a tanh conductance to `vcm`, and the mode selecting the
+copies as the control logic does. `make model` compiles it with OpenVAF, and
+`[spice] osdi` in `signoff/salquad.toml` loads it. The `model` bench cuts
+each block out of the extracted core, runs it alone at the corner, loads the
+figures into the model, and compares the model's band-pass f0 with the whole
+circuit in transistors at the same corner.
+
+| corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
+|---|---|---|---|---|---|
+| tt | 958.9 | 954.5 | 0.47 % | 0.972 | 0.972 |
+| slow_cold | 743.7 | 741.0 | 0.37 % | 0.968 | 0.966 |
+| slow_hot | 758.5 | 754.4 | 0.54 % | 0.967 | 0.968 |
+| fast_cold | 1228.8 | 1223.5 | 0.44 % | 0.982 | 0.981 |
+| fast_hot | 1231.4 | 1216.8 | 1.21 % | 0.990 | 0.998 |
+
+Two records run on the model (each a make target on two cores, tables in
+`build/sweeps/`). `make model-thd` gives THD at f0 against the input
+amplitude: -59.4 dBc at 10 mV and -41.0 dBc at 30 mV at slow_cold, the worst
+corner. At 40 mV the cold corners exceed -40 dBc (-36.3 dBc at slow_cold), and
+at 50 mV only the two hot corners stay within it. The model has
+no second harmonic, so it reads 4 to 5 dB better than the transistors' `tone`
+bench at 10 mV. `make trim-table` runs the 27 C trim on the model, with new
+block runs at every code and temperature: it picks codes 19 (tt), 27 (slow)
+and 13 (fast), and f0 stays within 1.81 % of 1 MHz from -40 C to 85 C.
+Both tables are in the datasheet.
+
+### Control block
+
+`make flow` (or the `ctrl_flow` bench) takes `rtl/salquad_ctrl.sv` through
+the kit's OpenROAD flow in `build/flow`, timed at the slow and fast Liberty
+corners with the 10 MHz control clock and a 5 % derate. The routed block has
+98 cells on a 9,662 um2 die, a worst slack of 0.157 ns (hold, fast corner)
+and 78.1 ns of setup slack, and no routing or antenna violation. `make
+ctrl-netlist` writes the flow's synthesised netlist in the kit's standard
+cells (12 flip-flops, 586 transistors) for ngspice. The `power` bench runs it
+on the IP's supply: it releases the reset after the supply ramp, then loads
+LP, HP, BS and AP and finally f0 code 13 with Q code 4 through `clk`, `load`
+and the pin drivers, and every control output sits at its level in every
+window at every corner (own row `ctrl_in_circuit`).
 
 ## Ports
 
@@ -273,11 +331,16 @@ The sign-off command `signoff` must be installed on the machine; the project
 uses it as its sign-off and does not contain it. Only a last line of
 `SIGNOFF PASS` is signed off. ngspice, Icarus Verilog, Yosys and the IHP
 SG13G2 kit under `$PDK_ROOT` are needed too, and `.ci/run` installs the Debian
-packages that are missing.
+packages that are missing. OpenVAF, OpenROAD with its flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, Magic and netgen come with
+the machine, and `.ci/run` stops if one of the first four is missing. The
+Python packages (numpy, pytest, gdstk, matplotlib and pillow) are installed
+into `build/venv` by `make venv`.
 
 Run the sign-off of every configuration in `signoff/` (the whole filter in
 `signoff/salquad.toml`, the drawn core in `signoff/salquad_core.toml`), after
-building the core's GDS and the bank netlist, and print the open items:
+building the core's GDS, the bank netlist, the compiled model and the
+control netlist, and print the open items:
 
     make signoff
 
@@ -287,13 +350,23 @@ Run the tests of the measurement code:
 
 While designing, one bench at one corner: `make sim BENCH=ac CORNER=tt`. The
 gm/ID tables are built by `make gmid`, and `sizing/sizes.py` prints each
-device's width against the table.
+device's width against the table. `make model` compiles the Verilog-A model
+into `build/model/model.osdi`, `make flow` routes the control block in
+`build/flow`, and `make ctrl-netlist` writes its synthesised netlist for
+ngspice into `build/ctrl/salquad_ctrl.spice`.
+
+`make plots` runs `signoff sim` on two cores into `build/plots/` (the `ac`
+bench at the five corners, `responses`, `tuning`, `noise` and `model` at tt,
+all at f0 code 18), and `doc/plots.py` draws the curves `doc/plot_*.png` from
+those runs and from the model's THD table, so `make model-thd` must run
+first.
 
 gdstk draws the core, KLayout, Magic and netgen are run by signoff for DRC,
 extraction and LVS, and KLayout draws the layout picture.
 
-Three sweeps run outside CI, each on two cores, and write their tables to
-`build/sweeps/`. `make mismatch` runs the `ac` bench over 100 fixed-seed
+Five sweeps run outside CI, each on two cores, and write their tables to
+`build/sweeps/`. `make model-thd` and `make trim-table` run the Verilog-A
+model (see "Verilog-A model"). `make mismatch` runs the `ac` bench over 100 fixed-seed
 mismatch samples at tt and gives the mean, sigma and range of f0, Q, the gain
 at f0 and the DC offset of `out` against `vcm`. `make mismatch-tone` runs the
 tone bench over ten samples at slow_cold and fast_cold. `make crossings` runs
