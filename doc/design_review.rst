@@ -67,7 +67,7 @@ First review
      - moderate
      - Offset between OTA3 and OTA1 holds OTA3 off balance and makes HD2 near -39 dBc at -40 C under mismatch.
      - σ(Vos3 - Vos1) held to 1.5 mV by pair and mirror area.
-     - ``make mismatch-tone``: the tone bench over ten mismatch samples at slow_cold and fast_cold, recorded in the README with its misses.
+     - ``make mismatch-tone``: the tone bench over ten mismatch samples at slow_cold and fast_cold, recorded in the README with its misses. Two of twenty samples miss -40 dBc (-38.8 dBc worst). A per-group analysis found the harmonic mostly in the imbalance of OTA2's and OTA_O's pairs, from the offsets of many groups, and three recorded changes did not clear it (Design failures, "Second harmonic under mismatch, by device group"). Open, out of reach with this architecture.
 
 Second review
 -------------

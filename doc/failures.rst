@@ -396,3 +396,60 @@ The model first bounded both capacitances at zero, so ngspice stopped the
 model's analysis with an ``OSDI setup_model`` error. Both are now signed, and
 each node still carries a positive total with the copies, the wiring and the
 load.
+
+Second harmonic under mismatch, by device group
+-----------------------------------------------
+
+Sample 3 of ``make mismatch-tone`` at slow_cold gives -38.8 dBc, nearly all of
+it second harmonic (HD2 -38.8 dBc, HD3 -61.0 dBc, ``tone``, extracted core).
+Its deck was rerun with the mismatch of one device group switched off at a
+time. A device with ``mm_ok=0`` draws no random numbers, so each later device
+takes the draws of the one before it and the sample changes. Each switched
+device was therefore followed by an idle device that takes its draws, which
+reproduces the sample exactly. Without the mismatch of OTA1's PMOS loads the
+sample gives -44.2 dBc, without OTA1's NMOS mirror -41.4 dBc and without the
+current follower -41.3 dBc. The loads of all four OTAs together give -45.8 dBc
+and the whole core -54.8 dBc, while the bias, the vcm generator and the tail
+bank move the figure by less than 0.2 dB. Sample 3 at fast_cold shows the same
+order (-44.95 dBc without OTA1's loads).
+
+Operating points of thirty tone samples at slow_cold, fitted against the
+harmonic, show where it arises. Most of it comes from OTA2's pair, which is
+held off balance by the DC current that the offsets of every other block leave
+at ``x`` (11 % rms), and from OTA_O's pair, which is held off balance by the
+offset of ``out`` (6.5 % rms). Each percent of imbalance gives about 0.04 % and
+0.05 % of second harmonic. The offset between OTA3 and OTA1 alone, which the
+plan held responsible, is a smaller part. Sixteen seeds with the mismatch of
+one group at a time give an rms second harmonic of 0.62 %, made up of many
+groups of like size: the PMOS loads of OTA1 and OTA3 0.26 % each, OTA3's
+output mirror lines 0.24 %, OTA1's NMOS mirror and the current follower about
+0.2 % each, and the pairs of OTA1 and OTA3 0.16 % each. Twenty samples pass
+with fair odds only at about 0.45 % rms, which means removing half of the
+variance.
+
+Three changes were run through ``make mismatch-tone``. Any change of a size
+reorders the extracted devices, so every sample number draws afresh and only
+the spread over the twenty samples compares the designs.
+
+* PMOS loads of 2.4/2 um in OTA1 to OTA3, with the series resistors at 20 um to
+  take back the Q that their capacitance added (0.961 to 1.003 over the
+  corners, ``ac``; worst response deviation 6.15 % at tt, ``responses``), gave
+  -36.9 dBc at slow_cold, sample 5, and -38.7 dBc at fast_cold, sample 5. The
+  rms second harmonic stayed at 0.59 %.
+* The same with pairs of 14/2.8 um gave Q 0.978 to 1.029 and a worst deviation
+  of 7.6 %, but four samples missed, the worst at -37.2 dBc (fast_cold,
+  sample 6).
+* The same with the current follower's PMOS bias sources at 2.4/2 um, whose
+  gates sit on the bias line and cost no phase, missed in one sample, with
+  -38.1 dBc at slow_cold, sample 4, where OTA2's pair was 15.6 % and OTA_O's
+  8.9 % off balance.
+
+Loads of 0.6/2 um at the same area lowered their gm/ID from 10 to 5.7 at tt,
+but they lost 9 % of f0 to the larger drain swing and left 21 mV across the
+pairs at slow_hot. Larger loads or pairs in OTA_A, and output mirror lines of
+twice the area, pushed the all-pass fit to between 0.052 and 0.070 of its
+peak (``responses``, tt). Halving the variance would take a larger tail at a
+lower gm/ID in OTA2 and OTA_O, or linearised pairs, at a cost in power or a
+change of the architecture. None of the three changes was kept, and the
+committed design, with two of twenty samples at -38.8 dBc and -39.98 dBc, is
+the best figure. The item stays printed as unmet in the pending list.

@@ -145,9 +145,13 @@ extracted core), the run of design-review finding DR10:
 | fast_cold | -55.7 | -52.7 to -40.0 | +0.20 to +0.74 |
 
 Two of the twenty samples miss -40 dBc: -38.8 dBc at slow_cold, sample 3,
-and -40.0 dBc at fast_cold, sample 3 (-39.98 dBc). The loop holds OTA3's pair
-off balance by the offset between OTA3 and OTA1, as DR10 predicted, and the
-miss stands in `signoff/pending`. The gain stays within ±2 dB in every
+and -40.0 dBc at fast_cold, sample 3 (-39.98 dBc). Both are second harmonic.
+An analysis by device group found it mostly in the imbalance of OTA2's and
+OTA_O's pairs, which the offsets of many groups leave at `x` and `out`,
+rather than in the offset between OTA3 and OTA1 alone that DR10 named. Three
+changes of loads, pairs and bias sources were run and none cleared every
+sample (see the design failures), so the miss stands in `signoff/pending` as
+out of reach with its best figure. The gain stays within ±2 dB in every
 sample.
 
 `make crossings` runs each block's shortest bench once at crossings of the

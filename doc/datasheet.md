@@ -480,7 +480,7 @@ bank, so its input pole keeps step with the core over the codes.
 
 | item | state | best figure so far |
 |---|---|---|
-| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (extracted core), because the offset between OTA3 and OTA1 holds OTA3's pair off balance (Design review, DR10), and the larger pairs tried so far broke the response fits | -38.8 dBc at slow_cold and -39.98 dBc at fast_cold, both sample 3 |
+| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (extracted core). The second harmonic comes mostly from the imbalance of OTA2's and OTA_O's pairs, which the offsets of many device groups leave, and three recorded changes of loads, pairs and bias sources did not clear it (Design failures, "Second harmonic under mismatch, by device group") | -38.8 dBc at slow_cold and -39.98 dBc at fast_cold, both sample 3 |
 | THD at 30 mV (stretch row) | missed at the cold corners | -38.58 dBc at fast_cold, -39.35 dBc at slow_cold |
 | supply power away from tt | the specification limits power at tt only, and no row judges the other corners | 281.6 uW (BS) at fast_hot, 96.6 uW at slow_cold (`power`, extracted core, logic included) |
 | control logic in the other benches | only `power` runs the synthesised logic, because it costs 4 to 5 minutes a corner, and every other bench sets the codes and enables through pin drivers | |
