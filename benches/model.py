@@ -283,6 +283,22 @@ def at(data, name, frequency):
     return complex(data[name][index])
 
 
+def one_at_a_time(stem, steps):
+    """Control lines that drive each ac source alone in turn and write each run to its own raw file."""
+    lines, driven = [], None
+    for source, suffix, saved in steps:
+        if driven:
+            lines.append(f"alter @{driven}[acmag] = 0")
+        lines += [f"alter @{source}[acmag] = 1", f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
+                  f"write {stem}_{suffix}.raw {saved}"]
+        driven = source
+    return lines
+
+
+def dc_span(stem, source, saved):
+    return [f"dc {source} {-DC_SPAN:g} {DC_SPAN:g} {DC_SPAN:g}", f"write {stem}_dc.raw {saved}"]
+
+
 def ota_block(setting, folder, prefix, enables):
     """gm, copy ratio, output and input admittances and peak current of one ota."""
     held = {"vdd": "vdd", "vss": "0", "inp": "ip", "inn": "vcm", "o1": "o", "ox": "ox",
@@ -293,23 +309,14 @@ def ota_block(setting, folder, prefix, enables):
         f"een8 en8 0 vdd 0 {int('en8' in enables)}",
         f"een16 en16 0 vdd 0 {int('en16' in enables)}",
         "ei ir 0 vcm 0 1",
-        "vi ip ir dc 0 ac 1",
+        "vi ip ir dc 0 ac 0",
         "eh oh 0 vcm 0 1",
         "vh oh o dc 0 ac 0",
         "vx oh ox dc 0 ac 0",
         ".control",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_in.raw v(ip) v(ir) i(vi) i(vh) i(vx)",
-        "alter @vi[acmag] = 0",
-        "alter @vh[acmag] = 1",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_o1.raw v(o) i(vh)",
-        "alter @vh[acmag] = 0",
-        "alter @vx[acmag] = 1",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_ox.raw v(ox) i(vx)",
-        f"dc vi {-DC_SPAN:g} {DC_SPAN:g} {DC_SPAN:g}",
-        f"write {stem}_dc.raw i(vh)",
+        *one_at_a_time(stem, [("vi", "in", "v(ip) v(ir) i(vi) i(vh) i(vx)"), ("vh", "o1", "v(o) i(vh)"),
+                              ("vx", "ox", "v(ox) i(vx)")]),
+        *dc_span(stem, "vi", "i(vh)"),
         ".endc",
         ".end",
     ]
@@ -349,21 +356,13 @@ def follower_block(setting, folder):
     lines = block_lines(setting, FOLLOWER, held, f"Salquad model: current follower block, {setting.label}")
     lines += [
         "een8 en8 0 vdd 0 1",
-        "iin 0 x dc 0 ac 1",
+        "iin 0 x dc 0 ac 0",
         "ez zh 0 vcm 0 1",
         "vz zh z dc 0 ac 0",
         "vzx zh zx dc 0 ac 0",
         ".control",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_in.raw v(x) i(vz) i(vzx)",
-        "alter @iin[acmag] = 0",
-        "alter @vz[acmag] = 1",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_z1.raw v(z) i(vz)",
-        "alter @vz[acmag] = 0",
-        "alter @vzx[acmag] = 1",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_zx.raw v(zx) i(vzx)",
+        *one_at_a_time(stem, [("iin", "in", "v(x) i(vz) i(vzx)"), ("vz", "z1", "v(z) i(vz)"),
+                              ("vzx", "zx", "v(zx) i(vzx)")]),
         ".endc",
         ".end",
     ]
@@ -393,12 +392,10 @@ def output_block(setting, folder):
     lines = block_lines(setting, OUTPUT, held, f"Salquad model: output ota block, {setting.label}")
     lines += [
         "eh oh 0 vcm 0 1",
-        "vh oh o dc 0 ac 1",
+        "vh oh o dc 0 ac 0",
         ".control",
-        f"ac dec 1 {LOW_FREQ:g} {CAP_FREQ:g}",
-        f"write {stem}_ac.raw v(o) i(vh)",
-        f"dc vh {-DC_SPAN:g} {DC_SPAN:g} {DC_SPAN:g}",
-        f"write {stem}_dc.raw i(vh)",
+        *one_at_a_time(stem, [("vh", "ac", "v(o) i(vh)")]),
+        *dc_span(stem, "vh", "i(vh)"),
         ".endc",
         ".end",
     ]
