@@ -348,6 +348,11 @@ control netlist, and print the open items:
 
     make signoff
 
+On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
+signoff) took 1055 s on eight cores at the commit "Model bench: one helper
+drives the block runs' ac sources in turn", and both configurations ended in
+`SIGNOFF PASS` with the figures of the results table.
+
 Run the tests of the measurement code:
 
     make test

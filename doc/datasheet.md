@@ -343,12 +343,11 @@ placed beside the drawn core, and no layout of the whole IP exists.
 | setup slack, fast corner | 78.93 ns |
 | hold slack, fast corner | 0.157 ns |
 | routing DRC violations, antenna violations | 0, 0 |
-| cells, of which from synthesis | 98, 45 |
-| die area | 9,662 um2 at 25 % core utilisation |
+| cells, of which from synthesis | 98, 45 (741 with the fill cells) |
+| die area, core area | 9,662 um2, 3,803 um2 at 25 % core utilisation |
 
-The slacks and violations come from the `ctrl_flow` bench of the sign-off
-run. The cell count and area come from a run of the same script
-(`signoff sim` of `ctrl_flow`) on the same sources.
+Every figure comes from the `ctrl_flow` bench of the sign-off run (its
+`6_corner_slack.rpt`, `5_2_route.log` and `6_report.json`).
 
 ## Trim procedure
 
