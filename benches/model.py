@@ -328,9 +328,9 @@ def ota_block(setting, folder, prefix, enables):
     io1 = -at(drive, "i(vh)", LOW_FREQ)
     iox = -at(drive, "i(vx)", LOW_FREQ)
     gm = (io1 / vin).real
-    lag = lag_time(-at(drive, "i(vh)", CAP_FREQ)
-                   / (at(drive, "v(ip)", CAP_FREQ) - at(drive, "v(ir)", CAP_FREQ)), stem)
-    _, cin = admittance(-at(drive, "i(vi)", CAP_FREQ), at(drive, "v(ip)", CAP_FREQ) - at(drive, "v(ir)", CAP_FREQ))
+    vin_high = at(drive, "v(ip)", CAP_FREQ) - at(drive, "v(ir)", CAP_FREQ)
+    lag = lag_time(-at(drive, "i(vh)", CAP_FREQ) / vin_high, stem)
+    _, cin = admittance(-at(drive, "i(vi)", CAP_FREQ), vin_high)
 
     out = vectors(folder, f"{stem}_o1.raw")
     go, co = admittance(at(out, "i(vh)", CAP_FREQ), at(out, "v(o)", CAP_FREQ))

@@ -453,3 +453,11 @@ lower gm/ID in OTA2 and OTA_O, or linearised pairs, at a cost in power or a
 change of the architecture. None of the three changes was kept, and the
 committed design, with two of twenty samples at -38.8 dBc and -39.98 dBc, is
 the best figure. The item stays printed as unmet in the pending list.
+
+Control block floorplan too narrow for the power grid
+-----------------------------------------------------
+
+At a core utilisation of 30 % the stock flow stopped in its power grid step
+with PDN-0185, because the core of the 45-cell control block was too narrow
+for the TopMetal2 straps. ``flow/config.mk`` sets 25 %, and the block routes
+with no violation (``ctrl_flow``).
