@@ -35,7 +35,7 @@ $(DAC): cells/salquad_dac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_SYSTEM) cells/salquad_dac.py $@
 
-$(LAYOUT): layout/salquad_core.py $(wildcard cells/*.spice) $(VENV_STAMP)
+$(LAYOUT): layout/salquad_core.py layout/pieces.py $(wildcard cells/*.spice) $(VENV_STAMP)
 	$(PYTHON) layout/salquad_core.py
 
 model: $(MODEL)
