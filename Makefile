@@ -3,7 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUT := build/gds/salquad_core.gds
+BLOCKS := salquad_core salquad_bias salquad_vcm salquad_dac
+LAYOUT := $(BLOCKS:%=build/gds/%.gds) build/gds/salquad.gds
+LEF := build/lef/salquad.lef
 DAC := build/cells/salquad_dac.spice
 MODEL := build/model/model.osdi
 PLOTS := build/plots
@@ -13,7 +15,7 @@ BENCH ?=
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK ?= 1
 
-.PHONY: venv test gmid ctrl flow ctrl-netlist model model-thd trim-table sim mismatch mismatch-tone crossings signoff layout layout-picture plots clean
+.PHONY: venv test gmid ctrl flow ctrl-netlist model model-thd trim-table sim mismatch mismatch-tone crossings signoff layout lef layout-picture plots clean
 
 venv: $(VENV_STAMP)
 
@@ -35,8 +37,21 @@ $(DAC): cells/salquad_dac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_SYSTEM) cells/salquad_dac.py $@
 
-$(LAYOUT): layout/salquad_core.py layout/pieces.py $(wildcard cells/*.spice) $(VENV_STAMP)
-	$(PYTHON) layout/salquad_core.py
+# each block's script reads its cells' netlists, and the top reads the blocks' gds
+build/gds/%.gds: layout/%.py layout/pieces.py $(wildcard cells/*.spice) $(VENV_STAMP)
+	$(PYTHON) $<
+
+build/gds/salquad.gds: layout/salquad.py $(BLOCKS:%=build/gds/%.gds) $(VENV_STAMP)
+	$(PYTHON) layout/salquad.py
+
+lef: $(LEF)
+
+# magic writes the abstract from the drawn top; its pins are the port stubs at the edge
+$(LEF): build/gds/salquad.gds layout/salquad_lef.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/salquad_lef.tcl \
+		>build/lef/magic.log 2>&1 || { tail -n 30 build/lef/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "lef: magic wrote no $@" >&2; exit 1; }
 
 model: $(MODEL)
 
@@ -108,7 +123,7 @@ plots: venv layout $(MODEL)
 	PYTHONPATH=. $(PYTHON) doc/plots.py --runs $(PLOTS)
 
 # every configuration runs even after a failure
-signoff: venv layout $(DAC) $(MODEL) ctrl-netlist
+signoff: venv layout lef $(DAC) $(MODEL) ctrl-netlist
 	@status=0; \
 	if [ -z "$(CONFIGS)" ]; then \
 		echo "signoff: no configuration in signoff/ besides the limits files" >&2; status=1; \

@@ -19,21 +19,23 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xb.su)=0 v(xdut.xb.sen)=0
 
 .control
-save @n.xdut.xd.xmr.nsg13_lv_nmos[ids] v(xdut.xb.su)
+save v(xdut.xb.rs) v(xdut.xb.su)
 tran 5n 30u 0 20n uic
-let ib = @n.xdut.xd.xmr.nsg13_lv_nmos[ids]
+
+* the drop on the beta multiplier's resistor follows the loop current
+let ib = v(xdut.xb.rs)
 let last = length(time) - 1
 let ibf = ib[last]
 let su = v(xdut.xb.su)
 let su_peak_v = vecmax(su)
-let ib_ua = 1e6 * ibf
-if ibf < 100e-9
+let rs_mv = 1e3 * ibf
+if ibf < 5e-3
   echo "Error: bias did not start from the dead state"
 else
   let ib_band = abs(ib - ibf) - 0.02 * ibf
   meas tran ib_in when ib_band=0 cross=last > /dev/null
   let settle_us = 1e6 * ib_in
-  print su_peak_v ib_ua settle_us
+  print su_peak_v rs_mv settle_us
 end
 .endc
 .end

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BIAS = ROOT / "cells" / "salquad_bias.spice"
 TOP = ROOT / "cells" / "salquad.spice"
 PINS = ROOT / "benches" / "include" / "pins.inc"
 
@@ -292,12 +291,17 @@ def split_core(text):
 
 
 def split_bias(text):
+    """Split copy of the bias; the wide device of the beta multiplier is every nmos gated by ng
+    with its source on rs, one device in the schematic and its fingers in an extracted bias."""
     bias = subckt(text, "salquad_bias")
+    wide = {}
     for line in bias[1:-1]:
         parts = instance(line)
-        if parts and parts[0].lower() == "xm2" and parts[1][1].lower() != "ng":
-            raise SplitError(f"salquad_bias: XM2 has its gate on {parts[1][1]}, not ng")
-    return copy_subckt(bias, "bias_split", ["ng", "ngs"], gates={"XM2": "ngs"})
+        if parts and is_nmos(parts[2]) and parts[1][1].lower() == "ng" and "rs" in map(str.lower, parts[1][::2]):
+            wide[parts[0]] = "ngs"
+    if not wide:
+        raise SplitError("salquad_bias: no nmos has its gate on ng and a terminal on rs")
+    return copy_subckt(bias, "bias_split", ["ng", "ngs"], gates=wide)
 
 
 def split_top(text):
@@ -316,7 +320,7 @@ def operating_point(paths):
 
 def deck(header, netlist):
     core, paths = split_core(Path(netlist).read_text())
-    splits = split_bias(BIAS.read_text()) + core + split_top(TOP.read_text())
+    splits = split_bias(Path(netlist).read_text()) + core + split_top(TOP.read_text())
     # a row's code reaches a command bench only through the environment
     code = os.environ.get("SIGNOFF_CODE")
     code_line = f".param code={int(float(code))}\n" if code else ""

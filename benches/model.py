@@ -99,7 +99,7 @@ class Setting:
             lines.append(f".param code={self.code}")
         lines += [
             "vsup vdd 0 {vdd}",
-            "XB vdd 0 ibd ibv vcasp vcasn salquad_bias",
+            "XB vdd 0 ibd ibv vcasp vcasn vcaso salquad_bias",
             "XV vdd 0 ibv vcm salquad_vcm",
             "XD vdd 0 ibd f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb salquad_dac",
         ]
@@ -387,7 +387,7 @@ def follower_block(setting, folder):
 
 def output_block(setting, folder):
     """Conductance, capacitance and peak current of the output ota between out and vcm."""
-    held = {"vdd": "vdd", "vss": "0", "vcm": "vcm", "out": "o"}
+    held = {"vdd": "vdd", "vss": "0", "vcm": "vcm", "out": "o", "vcasp": "vcasp", "vcaso": "vcaso"}
     stem = setting.tag + "output"
     lines = block_lines(setting, OUTPUT, held, f"Salquad model: output ota block, {setting.label}")
     lines += [

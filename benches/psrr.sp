@@ -26,16 +26,33 @@ ishift 0 out dc 0
 .control
 set failed = 0
 
-* dc shift of out, found from two operating points
+* dc shift of out, found by secant steps on the held current
 op
+set opplot = $curplot
 let off0 = v(out) - v(vcm)
 let offset_mv = 1e3 * off0
 if $&outmv <> 0
-  alter @ishift[dc] = 1e-6
-  op
-  let slope = (v(out) - v(vcm) - off0) / 1e-6
-  let ihold = ($&outmv / 1e3 - off0) / slope
-  alter @ishift[dc] = $&ihold
+  let target = $&outmv / 1e3
+  let i_a = 0
+  let e_a = off0 - target
+  let i_b = 1e-6
+  repeat 6
+    setplot $opplot
+    alter @ishift[dc] = $&i_b
+    op
+    set heldplot = $curplot
+    setplot $opplot
+    let e_b = {$heldplot}.v(out) - {$heldplot}.v(vcm) - target
+
+    * a settled step would divide by zero
+    if abs(e_b - e_a) > 1e-7
+      let i_next = i_b - e_b * (i_b - i_a) / (e_b - e_a)
+      let i_a = i_b
+      let e_a = e_b
+      let i_b = i_next
+    end
+  end
+  alter @ishift[dc] = $&i_b
   op
   let held_mv = 1e3 * (v(out) - v(vcm))
   print held_mv
@@ -53,6 +70,7 @@ let edge = peak_db - 3
 meas ac f_low when mag=edge rise=1
 meas ac f_high when mag=edge fall=1
 let f0_hz = sqrt(f_low * f_high)
+set bpplot = $curplot
 let f0_khz = f0_hz / 1e3
 let gain_db = peak_db
 
@@ -62,14 +80,14 @@ alter @vn[acmag] = 0
 alter @vsup[acmag] = 1
 ac dec 200 1k 10meg
 let supply_db = vdb(out, vcm)
-let f0_hz = ac1.f0_hz
-let gain_db = ac1.gain_db
-let f0_khz = ac1.f0_khz
+let f0_hz = {$bpplot}.f0_hz
+let gain_db = {$bpplot}.gain_db
+let f0_khz = {$bpplot}.f0_khz
 meas ac supply_f0_db find supply_db at=$&f0_hz
 meas ac supply_10k_db find supply_db at=10e3
 let rejection_f0_db = gain_db - supply_f0_db
 let rejection_10k_db = gain_db - supply_10k_db
-let offset_mv = op1.offset_mv
+let offset_mv = {$opplot}.offset_mv
 print f0_khz gain_db offset_mv supply_f0_db supply_10k_db
 if $failed = 0
   print rejection_f0_db rejection_10k_db

@@ -32,7 +32,7 @@ BLOCKS = {"gm1": "X1", "gm2": "X2", "gm3": "X3", "gma": "XA", "gmo": "XO"}
 # the x8 segments stay off because they load neither da nor gn at low frequency
 HELD = {
     "vdd": "vdd", "vss": "0", "inp": "ip", "inn": "vcm", "o1": "o", "ox": "ox",
-    "en8": "0", "en16": "0", "vcasp": "vcasp", "vcasn": "vcasn", "vcm": "vcm", "out": "o",
+    "en8": "0", "en16": "0", "vcasp": "vcasp", "vcasn": "vcasn", "vcaso": "vcaso", "vcm": "vcm", "out": "o",
 }
 TAILS = ("t1", "t2", "t3", "ta", "to", "cfb")
 BLOCK_FREQ = 1e3
@@ -56,7 +56,7 @@ def support_lines(tail_used):
     lines = [
         f".include {PINS}",
         "vsup vdd 0 {vdd}",
-        "XB vdd 0 ibd ibv vcasp vcasn salquad_bias",
+        "XB vdd 0 ibd ibv vcasp vcasn vcaso salquad_bias",
         "XV vdd 0 ibv vcm salquad_vcm",
         "XD vdd 0 ibd f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb salquad_dac",
     ]

@@ -18,7 +18,7 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 set failed = 0
 let ib_us = vector(2)
 let vcm_us = vector(2)
-let ib_final_ua = vector(2)
+let rs_final_mv = vector(2)
 let vcm_final_v = vector(2)
 let su_peak = vector(2)
 let run = 0
@@ -29,10 +29,11 @@ foreach ramp 10e-6 1e-3
   let tend = $ramp + 60e-6
   let tlate = tend - 10e-6
   let tmax = 20e-9 + $ramp / 1e4
-  save @n.xdut.xd.xmr.nsg13_lv_nmos[ids] v(vcm) v(xdut.xb.su)
+  save v(xdut.xb.rs) v(vcm) v(xdut.xb.su)
   tran 10n $&tend 0 $&tmax uic
 
-  let ib = @n.xdut.xd.xmr.nsg13_lv_nmos[ids]
+  * the drop on the beta multiplier's resistor follows the loop current
+  let ib = v(xdut.xb.rs)
   let vc = v(vcm)
   let last = length(time) - 1
   let ibf = ib[last]
@@ -44,8 +45,8 @@ foreach ramp 10e-6 1e-3
     set failed = 1
   end
 
-  * a dead bias leaves picoamperes and vcm near zero
-  if ibf < 100e-9 or vcf < 0.3
+  * a dead bias leaves microvolts on rs and vcm near zero
+  if ibf < 5e-3 or vcf < 0.3
     echo "Error: bias did not start after the $ramp s ramp"
     set failed = 1
   end
@@ -65,7 +66,7 @@ foreach ramp 10e-6 1e-3
   meas tran vc_in when vc_band=0 cross=last > /dev/null
   let ib_us[run] = 1e6 * (ib_in - $ramp)
   let vcm_us[run] = 1e6 * (vc_in - $ramp)
-  let ib_final_ua[run] = 1e6 * ibf
+  let rs_final_mv[run] = 1e3 * ibf
   let vcm_final_v[run] = vcf
 
   let run = run + 1
@@ -79,10 +80,10 @@ let ib_fast_us = ib_us[0]
 let ib_slow_us = ib_us[1]
 let vcm_fast_us = vcm_us[0]
 let vcm_slow_us = vcm_us[1]
-let ib_ua = ib_final_ua[0]
+let rs_mv = rs_final_mv[0]
 let vcm_v = vcm_final_v[0]
 let su_peak_v = vecmax(su_peak)
-print ib_fast_us ib_slow_us vcm_fast_us vcm_slow_us ib_ua vcm_v su_peak_v
+print ib_fast_us ib_slow_us vcm_fast_us vcm_slow_us rs_mv vcm_v su_peak_v
 let settle_fast_us = settle[0]
 let settle_slow_us = settle[1]
 let settle_us = vecmax(settle)

@@ -1,10 +1,13 @@
 * salquad_bias: constant-gm beta multiplier with start-up and cascode gate bias
-.subckt salquad_bias vdd vss ib_dac ib_vcm vcasp vcasn
+.subckt salquad_bias vdd vss ib_dac ib_vcm vcasp vcasn vcaso
 
 * beta multiplier, K = 8, devices at the pair current density
 XM1 ng ng vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 XM2 s2 ng rs vss sg13_lv_nmos w=80u l=2u ng=8 ad=11.6p as=11.6p pd=100u ps=100u
-XR1 rs vss vss rppd w=0.5u l=17.3u b=3
+
+* xr1 is drawn as one straight strip, so b=0 with l equal to the old b=3
+* l=17.3u body including its bends keeps the resistance
+XR1 rs vss vss rppd w=0.5u l=71.38u b=0
 
 * cascodes hold every drain of the loop off the supply
 XM2C pg vcb s2 vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
@@ -40,7 +43,14 @@ XM10 vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.
 XM7 vcasp vcasn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.2u ps=1.2u
 XM8 vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* wire loads
-XC1 ng vss cparasitic c=10f
-XC2 pg vss cparasitic c=10f
+* gate of the output ota's nmos cascode: two diodes on a copy of the loop
+* current, about 0.73 v at tt and 0.79 v at slow_hot; the copy has no
+* cascode because vcaso sits above where vcasp would leave it
+XM14 vcaso pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XM15 vcaso vcaso vmid vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XM16 vmid vmid vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* pg decoupled to vdd, so that the pmos copies keep their vsg at f0 with
+* the supply moving; 6 pf took the supply rejection at f0 up by about 2 db
+XC1 pg vdd cap_cmim w=63.2u l=63.2u
 .ends salquad_bias

@@ -1,5 +1,5 @@
 * salquad_core: ota and current-follower biquad with its output stage
-.subckt salquad_core vdd vss inp inn out vcm t1 t2 t3 ta to cfb vcasp vcasn en_a8 en_lp8 en_bp8 en_bp16 en_hp8
+.subckt salquad_core vdd vss inp inn out vcm t1 t2 t3 ta to cfb vcasp vcasn vcaso en_a8 en_lp8 en_bp8 en_bp16 en_hp8
 
 * input ota, ii into x
 XA vdd vss inp inn ta x out en_a8 vcasp vcasn salquad_ota_in
@@ -17,7 +17,7 @@ X3 vdd vss n1 vcm t3 x out en_bp8 en_bp16 vcasp vcasn salquad_ota
 XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 
 * output resistor
-XO vdd vss vcm out to salquad_ota_out
+XO vdd vss vcm out to vcasp vcaso salquad_ota_out
 
 * integrating capacitors, 6 pf each, with a 2 kohm series rppd whose zero
 * cancels the lag that the follower and the ota mirrors keep at f0

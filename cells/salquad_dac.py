@@ -82,9 +82,7 @@ def netlist():
         ["* output ota tail, 26 fingers (6.5 units) a code step, so that gm_o follows",
          "* gm_a and h does not move with the code; wider switches for the large bits",
          *f0_bank("XMO", "to", OTA_O_FINGERS_PER_STEP, (0.5, 0.5, 1, 2, 4))],
-        ["* wire loads",
-         "XC1 ib vss cparasitic c=20f",
-         ".ends salquad_dac"],
+        [".ends salquad_dac"],
     ]
     return "\n\n".join("\n".join(block) for block in blocks) + "\n"
 

@@ -165,3 +165,46 @@ cases by hand and ran no simulation.
      - OTA_O's output pole is about 23 times f0, so about 6 MHz at the 250 kHz code and 2.2 MHz at code 0.
      - None. A fixed floor under OTA_O's tail would make H move with the code again (DR15). The pole is held above 10 MHz at every code that the trim picks, and the README gives the pole against the code.
      - Own rows ``output_pole`` and ``output_pole_trim_code`` (DR14). Covered at the trim's codes; below them the pole is stated, not gated.
+
+Revision after the drawn core
+-----------------------------
+
+The plan's revision after the drawn core (supply rejection, the whole analog
+IP drawn, the fourth-order channel) was read by one reviewer who had the
+specification, the limits, the plan, the earlier findings and the project's
+published results. Only the review runs quoted in the plan were simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR21
+     - serious
+     - Two sections at Q code 0 lose about 28 dB at mid band, and lifting each section's gain fivefold costs THD, the output pole and noise.
+     - Each section near 0 dB at its own centre, about -6 dB at mid band, unless the core pairs are linearised.
+     - Fourth-order ``tone`` at every corner, ``noise`` at tt and slow_hot, mid-band gain. Not built yet (fourth-order channel).
+   * - DR22
+     - serious
+     - The upper pole pair needs 1196 kHz, and code 31 gives 1056.1 kHz at slow_hot.
+     - Section 1, which carries the upper pair, runs on 5 pF capacitors.
+     - Own row on section 1's f0 at code 31, slow_hot, at least 1.25 MHz. Not built yet (fourth-order channel).
+   * - DR23
+     - moderate
+     - A cascoded OTA_O mirror sized for 0.2 V to 0.25 V a device leaves saturation at 1.08 V once ``out`` swings above ``vcm``, and the rejection then fails at slow_cold only.
+     - The mirror and its cascodes sized like the copies' cascoded sources, about 80 mV to 100 mV a device.
+     - ``psrr`` at slow_cold with ``out`` held 30 mV above ``vcm`` (``--at outmv=30``) and ``loops`` at slow_cold. Results in the README.
+   * - DR24
+     - moderate
+     - A rejection read against the band-pass gain at 10 kHz asks for -80 dB, and no code was named.
+     - The gain from ``vdd`` to ``out - vcm`` at least 40 dB below the band-pass gain at f0, at the 1 MHz code and Q code 3, read at f0 and at 10 kHz.
+     - Own rows ``psrr_f0`` and ``psrr_10k`` at every corner, ``psrr`` bench.
+   * - DR25
+     - moderate
+     - In fourth order the supply paths of the two sections add.
+     - Every path budgeted at -46 dB a section, the rejection rows held in fourth order.
+     - ``psrr`` rows of the fourth-order configuration. Not built yet (fourth-order channel).

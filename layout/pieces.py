@@ -81,8 +81,9 @@ class Row:
     def strip(self, x0, columns, gates, width, length, tap):
         cell = self.cell
 
-        # short gates get a wider contact to gate gap, so that gate and column risers keep a 0.42 um pitch
-        reach = max(0.19, math.ceil((0.84 - length) / 2 / 0.005) * 0.005)
+        # short gates get a wider contact to gate gap, so that gate and column risers keep a 0.42 um pitch.
+        # the full width pads of narrow fingers need 0.22 um to the gate, or long gates come within 0.04 um
+        reach = max(0.22 if width < 0.3 else 0.19, math.ceil((0.84 - length) / 2 / 0.005) * 0.005)
         pitch = 2 * reach + length
         top = max(width, 0.3)
         via = top + 0.25
@@ -170,20 +171,38 @@ class Row:
         end = last + 0.65
 
         # tap strip under the fingers
-        box(cell, ACTIV, start + 0.3, -1.0, end - 0.3, TAP_TOP)
-        x = start + 0.45
-        while x + 0.16 <= end - 0.45:
-            box(cell, CONT, x, -0.9, x + 0.16, -0.74)
-            x += 0.5
-        box(cell, METAL1, start + 0.38, -0.98, end - 0.38, TAP_TOP - 0.02)
-        square(cell, VIA1, start + 0.6, -0.82, 0.095)
-        self.pins.append((start + 0.6, -0.82, tap))
+        tap_strip(cell, self.pins, start, end, tap)
         if well == "n":
             box(cell, PSD, start + 0.27, -1.03, end - 0.27, TAP_TOP + 0.03)
         else:
             box(cell, NWELL, start, -1.3, end, max(top, 0.3) + 0.31)
             box(cell, PSD, start + 0.85, -0.3, end - 0.3, max(top, 0.3) + 0.5)
         self.x = end + (2.2 if after and after[0] == well == "p" and after[1] != tap else 1.0)
+
+
+class SchematicRow(Row):
+    """Row drawing each device in exactly its schematic's ng fingers, or half of them ("XM2/0", "XM2/1")."""
+
+    # a finger narrower than the schematic's moves vgs by the kit's narrow-width effect
+    def device(self, name):
+        name, _, half = name.partition("/")
+        device = self.elements[name]
+        drain, gate, source = device["nets"][:3]
+        self.drawn.add(name)
+        count = device["ng"] // 2 if half else device["ng"]
+        columns = [drain if i % 2 else source for i in range(count + 1)]
+        return columns, [gate] * count, device["w"] / device["ng"], device["l"]
+
+
+def tap_strip(cell, pins, start, end, tap):
+    box(cell, ACTIV, start + 0.3, -1.0, end - 0.3, TAP_TOP)
+    x = start + 0.45
+    while x + 0.16 <= end - 0.45:
+        box(cell, CONT, x, -0.9, x + 0.16, -0.74)
+        x += 0.5
+    box(cell, METAL1, start + 0.38, -0.98, end - 0.38, TAP_TOP - 0.02)
+    square(cell, VIA1, start + 0.6, -0.82, 0.095)
+    pins.append((start + 0.6, -0.82, tap))
 
 
 def route(cell, pins, ports, base, drops=(), fast=()):

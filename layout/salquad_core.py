@@ -40,14 +40,14 @@ CF = [
     ("p", "vdd", [["*", "XMPXC", "XMPGC", "XMPC1", "*"], ["*", "XMPX", "XMPG", "XMPD", "XMP1", "XMPN", "*"]]),
 ]
 OTA_OUT = [
-    ("n", "vss", [["*", "XM1|XM2", "*"]]),
-    ("p", "vdd", [["*", "XM3", "XM4", "*"]]),
+    ("n", "vss", [["*", "XM1|XM2", "*"], ["*", "XM1C", "*"]]),
+    ("p", "vdd", [["*", "XM3", "XM4", "*"], ["*", "XM3C", "XM4C", "*"]]),
 ]
 PLANS = {"salquad_ota": OTA, "salquad_ota_in": OTA_IN, "salquad_cf": CF, "salquad_ota_out": OTA_OUT}
 
 # nets whose wiring delays the filter paths, as block ports or inner nets, from the lowest track up; the
 # current follower's lines take the places of the ota lines they match
-FAST = ["da", "db", "gn", "dcg", "ox", "zx", "out", "o1", "x", "sa", "nb", "sb", "sp", "pat", "pn", "snt", "inp", "z1"]
+FAST = ["da", "db", "gn", "dcg", "ox", "zx", "out", "o1", "x", "sa", "nb", "sb", "sp", "pat", "pn", "snt", "inp", "inn", "z1"]
 FILTER_NODES = ["out", "n1", "n2", "x"]
 
 # bottom to top, with the capacitors last

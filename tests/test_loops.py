@@ -80,5 +80,20 @@ XM2 s2 ng rs vss sg13_lv_nmos w=80u l=2u ng=8
     assert lines[0] == ".subckt bias_split vdd vss ib_dac ib_vcm vcasp vcasn ng ngs"
     assert lines[1] == "XM1 ng ng vss vss sg13_lv_nmos w=10u l=2u ng=1"
     assert lines[2] == "XM2 s2 ngs rs vss sg13_lv_nmos w=80u l=2u ng=8"
-    with pytest.raises(SplitError, match="XM2"):
+    with pytest.raises(SplitError, match="no nmos"):
         split_bias(text.replace("XM2 s2 ng rs", "XM2 s2 pg rs"))
+
+
+def test_bias_fingers_move():
+    text = """.subckt salquad_bias vdd vss ib_dac ib_vcm vcasp vcasn vcaso
+X3 ng ng vss vss sg13_lv_nmos w=5u l=2u
+X4 net_1 ng rs vss sg13_lv_nmos w=5u l=2u
+X5 rs ng net_1 vss sg13_lv_nmos w=5u l=2u
+X6 vss vss vss vss sg13_lv_nmos w=5u l=2u
+.ends salquad_bias
+"""
+    lines = split_bias(text)
+    assert lines[1] == "X3 ng ng vss vss sg13_lv_nmos w=5u l=2u"
+    assert lines[2] == "X4 net_1 ngs rs vss sg13_lv_nmos w=5u l=2u"
+    assert lines[3] == "X5 rs ngs net_1 vss sg13_lv_nmos w=5u l=2u"
+    assert lines[4] == "X6 vss vss vss vss sg13_lv_nmos w=5u l=2u"

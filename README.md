@@ -32,8 +32,8 @@ datasheet draft", over the five corners of the specification (tt, slow_cold,
 slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples where a row
 asks for them. The run ends in `SIGNOFF PASS`. Every filter figure comes from
 the drawn core extracted by Magic inside the whole circuit, with the bias,
-vcm generator and tail bank as schematics (signoff's own row lines call these
-figures "on the schematic", see `signoff/pending`). The model row sets the
+vcm generator and tail bank as schematics, which is why signoff's row lines
+call these figures "on the schematic". The model row sets the
 Verilog-A model against the same netlist, and the control rows come from the
 RTL in Icarus, the routed block and, in the power bench, the synthesised
 netlist in the kit's standard cells as transistors. The datasheet

@@ -182,9 +182,8 @@ In an "extracted core" row, `salquad_core` as drawn by the project's gdstk
 script and extracted by Magic (wiring capacitance, no wire resistance) is
 simulated inside the whole filter. `salquad_bias`, `salquad_vcm` and
 `salquad_dac` are simulated from their schematics with junction areas and
-estimated wire loads. signoff's own table calls these rows "on the
-schematic", which is a known fault of the tool, and the run's netlists show
-the extracted core. The `responses` row compares the five responses of the
+estimated wire loads, so signoff's own table calls these rows "on the
+schematic". The `responses` row compares the five responses of the
 extracted filter with equation (12) evaluated from block runs on the
 schematic cells. "RTL in Icarus" is the control logic's self-checking bench
 and reset test, and "routed control block" the kit's OpenROAD flow on the
