@@ -61,7 +61,7 @@ $(MODEL): model/salquad.va
 	openvaf $< -o $@
 
 layout-picture: $(LAYOUT)
-	klayout -zz -r layout/salquad_core_picture.py
+	klayout -zz -r layout/picture.py
 
 gmid: venv
 	$(PYTHON) sizing/gmid.py

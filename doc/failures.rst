@@ -461,3 +461,88 @@ At a core utilisation of 30 % the stock flow stopped in its power grid step
 with PDN-0185, because the core of the 45-cell control block was too narrow
 for the TopMetal2 straps. ``flow/config.mk`` sets 25 %, and the block routes
 with no violation (``ctrl_flow``).
+
+Supply passed to the output by OTA_O's mirror
+---------------------------------------------
+
+With an AC source on ``vdd`` (``psrr``, tt, extracted core, bias, vcm
+generator and tail bank as schematics) the supply reached ``out - vcm`` at
+-26.5 dB at 1 MHz and about -25 dB at 10 kHz: a rejection of 27.2 dB at f0
+and 26.5 dB at 10 kHz against the band-pass gain. OTA_O's PMOS mirror had
+its diode one VSG below ``vdd`` and its output at ``vcm``, so the ripple moved
+only the output device's VSD, and the DC offset of ``out`` against ``vcm``
+followed the supply (3.3, 9.3 and 14.4 mV at 1.08, 1.2 and 1.32 V). Three
+attempts were run.
+
+* Low-voltage PMOS cascodes on OTA_O's mirror alone gave 28.7 dB at f0 and
+  27.2 dB at 10 kHz (tt, schematic). The path had moved: the drain of OTA_O's
+  input device on the diode side still followed ``vdd`` through the mirror
+  diode and fed the output through its drain conductance.
+* An NMOS cascode on that input device, on a gate line of its own
+  (``vcaso``, about 0.73 V at tt and 0.79 V at slow_hot), with a wider PMOS
+  mirror for the headroom at slow_hot. The first ``vcaso`` branch in the bias
+  had a cascoded PMOS source and no headroom at slow_hot (10 kHz rejection
+  40.8 dB there); one plain 4/4 um source and two diodes replaced it. With the
+  bias held quiet the schematic gave 41 dB at f0 against 35 dB, so the bias's
+  PMOS gate line ``pg`` was decoupled to ``vdd``: 3 pF gave 38.7 dB, 10 pF
+  40.0 dB, and the 6 pF cap_cmim kept gives 37.8 dB to 39.9 dB at f0 and
+  41.7 dB to 55.1 dB at 10 kHz over the five corners (``psrr``, schematic).
+  The DC offset at tt became -5.31, -4.85 and -4.46 mV at 1.08, 1.2 and
+  1.32 V.
+* On the drawn core the rejection at f0 fell to 30.4 dB at tt. Removing one
+  class of extracted coupling at a time found ``vcm``'s input line beside the
+  tail enable lines (about 20 fF to each); drawing ``inn`` as a short line of
+  its own in the core raised it to 34.4 dB at tt (core extracted alone).
+  100 fF from OTA_O's mirror gate line ``sb`` to ``vdd`` moved the figure by
+  +0.06 dB and to ``vss`` by -6.8 dB, which is why no capacitor is kept
+  there. The rest is spread over the core's OTAs, whose supply paths partly
+  cancel: with the supply of every core OTA held quiet the schematic gives
+  41.7 dB at tt.
+
+The 10 kHz rejection meets 40 dB at every corner. At f0 the best figure with
+every block drawn is 33.6 dB at tt (``psrr``, extracted blocks), so
+``psrr_f0`` stays in the pending list with that figure.
+
+Cascoded vcaso source without headroom
+--------------------------------------
+
+The first ``vcaso`` branch of the bias copied the PMOS source with its
+cascode. At slow_hot the two PMOS devices and the two diodes left the source
+in triode, ``vcaso`` sagged and OTA_O's NMOS cascode pinched its input
+device: the 10 kHz rejection fell to 40.8 dB (``psrr``, slow_hot,
+schematic). A single 4/4 um source on ``pg`` keeps ``vcaso`` at 0.73 V at tt
+and 0.79 V at slow_hot.
+
+Narrow fingers moved a diode's VGS
+----------------------------------
+
+The first layout of the vcm generator split its one-finger devices into
+narrow fingers, which the kit's models treat as narrow devices with another
+threshold: its diode moved by 25 mV at slow_hot against the schematic
+(``vcm_level``, extracted). The drawing pieces now draw the schematic's
+``ng`` as it stands (``SchematicRow``), and a device that must be split is
+split in the schematic too, as two halves that LVS matches one to one.
+
+Bias current moved with the finger count
+----------------------------------------
+
+Drawing the beta multiplier's 1 : 8 devices with a finger count other than
+the schematic's moved the bias current by -0.69 % at tt (``bias_start``,
+extracted). The 10 um fingers of the schematic were kept, so the drawn row
+and the schematic carry the same devices.
+
+Gate contact of a narrow finger too close to the strip
+------------------------------------------------------
+
+The first tap strip beside a row of fingers narrower than 0.3 um put the
+gate contact's poly within the kit's Gat.d spacing of the strip's
+diffusion (kit DRC on the vcm generator). The strip piece now keeps a
+0.22 um reach for narrow fingers, and every drawn block passes the kit's DRC.
+
+Supply bench read the wrong plot
+--------------------------------
+
+The first ``psrr`` deck read the operating point and the AC run by their
+default plot names, which differ when the deck loops to hold ``out`` off
+``vcm``; the held runs read a stale plot. The deck now keeps each plot's name
+from ``$curplot`` and returns to it with ``setplot``.
