@@ -2,12 +2,13 @@
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ("salquad", "salquad_core")
+RUNS = ("salquad", "salquad_core", "salquad_bias", "salquad_vcm", "salquad_dac", "salquad_top")
 
 LABELS = {
     "f0_untrimmed": "f0 at the 1 MHz code, before trim",
@@ -41,6 +42,12 @@ LABELS = {
     "startup_dead_loop": "bias start from a dead loop",
     "ctrl_in_circuit": "control outputs at a wrong level, logic in transistors",
     "core_q": "Q at Q code 3, drawn core run",
+    "psrr_f0": "supply rejection at f0",
+    "psrr_10k": "supply rejection at 10 kHz",
+    "bias_start_us": "bias start from a dead loop, drawn bias run",
+    "vcm_window": "vcm level, drawn vcm generator run",
+    "dac_step_error": "largest f0 step error, drawn tail bank run",
+    "top_f0": "f0 at the 1 MHz code, drawn top run",
 }
 
 # benches whose netlist does not tell what they simulate
@@ -112,10 +119,22 @@ def source(folder, bench):
     if bench in SOURCES:
         return SOURCES[bench]
     for cells in sorted((folder / "spec" / bench).glob("*/cells.spice")):
+        kinds = {}
         for line in cells.read_text().splitlines():
-            if line.lower().startswith("* salquad_core"):
-                kind = "extracted core" if "extracted" in line else "schematic"
-                return f"{AGAINST[bench]} {kind}" if bench in AGAINST else kind
+            found = re.match(r"\* (salquad\w*)\b", line)
+            if found:
+                kinds[found.group(1)] = "extracted" in line
+        if "salquad_core" in kinds:
+            if all(kinds.values()):
+                kind = "extracted blocks" if len(kinds) > 1 else "extracted core"
+            else:
+                kind = "extracted core" if kinds["salquad_core"] else "schematic"
+        elif len(kinds) == 1:
+            (name, extracted), = kinds.items()
+            kind = f"extracted {name}" if extracted else f"{name} schematic"
+        else:
+            continue
+        return f"{AGAINST[bench]} {kind}" if bench in AGAINST else kind
     raise TableError(f"no netlist of bench {bench} under {folder / 'spec'}")
 
 

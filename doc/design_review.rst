@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading its cases through by hand,
-and the faults found were fixed in the plan before any circuit was drawn. The
-table keeps each finding with its severity, the fix, and the test or run that
-covers it in this project. A finding whose test is not built yet says so.
+The findings come from the design review of the plan, which found faults in
+the plan before any circuit was drawn, and from its review after the drawn
+core. The table keeps each finding with its severity, the fix, and the test or
+run that covers it in this project. A finding whose test is not built yet
+says so.
 
 First review
 ------------

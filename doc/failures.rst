@@ -546,3 +546,29 @@ The first ``psrr`` deck read the operating point and the AC run by their
 default plot names, which differ when the deck loops to hold ``out`` off
 ``vcm``; the held runs read a stale plot. The deck now keeps each plot's name
 from ``$curplot`` and returns to it with ``setplot``.
+
+Tail line of OTA3 loaded by the drawn tail bank
+-----------------------------------------------
+
+With the tail bank drawn and extracted, ``thd_high_q`` (10 mV at f0, Q code
+0, tt) fell to -39.72 dBc, against -54.4 dBc with the same blocks drawn and
+the tail bank as its schematic (``tone``, tt); the second harmonic made all of
+it. The nominal code's THD at tt fell from -55.8 dBc to -48.67 dBc. Runs of
+the Q code 0 deck on copies of the extracted netlist found the cause: with
+every coupling capacitance of the bank moved to ``vss`` the figure stayed at
+-38.5 dBc, with the capacitance of the nets that switches join to ``t3``
+dropped it came back to -54.1 dBc, and with that of any other tail line
+dropped it stayed near -40 dBc. OTA3 takes ``n1`` against ``vcm``, so its
+tail follows half of ``n1``, and at Q code 0 it carries the smallest current
+of the core; the bank's wiring put about 0.81 pF on ``t3`` and the drains
+switched onto it at the 1 MHz code (4.59 pF over all the nets that can join
+it), which turns the tail's swing into tail current at f0, and the pair
+multiplies that with its input. A cascode between the line and the tail has
+no headroom under a tail at about 0.15 V.
+
+The nets that can join ``t3`` now take tracks and spines at the wide pitch,
+their spines lie next to the array and their switches at the left end of the
+switch row: 0.45 pF on the path at the 1 MHz code and Q code 0, 1.89 pF over
+all of them, and -43.33 dBc at tt (one run of the same deck with the new
+extraction of the bank). The bank grew from 290.2 x 327.0 um to
+314.2 x 477.0 um, and the top from 558.4 x 402.4 um to 582.4 x 552.4 um.

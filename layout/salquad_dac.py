@@ -2,7 +2,7 @@ import sys
 
 import gdstk
 
-from pieces import (ISLAND_GAP, LABEL, METAL2, METAL3, METAL4, PSD, ROOT, TAP_TOP, VIA3,
+from pieces import (FAST_PITCH, ISLAND_GAP, LABEL, METAL2, METAL3, METAL4, PSD, ROOT, TAP_TOP, VIA3,
                     Row, box, read_schematic, route, square, tap_strip)
 
 OUTPUT = ROOT / "build" / "gds" / "salquad_dac.gds"
@@ -12,8 +12,13 @@ OUTPUT = ROOT / "build" / "gds" / "salquad_dac.gds"
 # finger. each top row mirrors a bottom row through the array centre, so every device is two groups about that
 # centroid: the reference in the middle of the centre rows, single fingers facing each other at the split beside
 # it, two-finger devices at a split column and its mirror, the rest largest first into the rows with the fewest
-# devices. the switches take one row above, and every net joins its metal4 spine at the left
+# devices. the switches take one row above, and every net joins its metal4 spine at the left.
+# the tail of ota3 follows half of n1 and carries the smallest current, so the capacitance on its line turns
+# into tail current at the signal frequency and into a second harmonic: its line and the nets that its
+# switches join to it take tracks and spines set apart at the wide pitch, and its switches sit at the left
+# end of the switch row, next to the spines
 SLOTS = 13
+QUIET_TAIL = "t3"
 ROW_GAP = 0.5
 SPINE_PITCH = 0.5
 LEFT = 1.7
@@ -30,7 +35,7 @@ def half_row(slots, end):
     return columns, gates
 
 
-def array_row(name, content, elements):
+def array_row(name, content, elements, apart):
     cell = gdstk.Cell(name)
     row = Row(cell, elements)
     left = half_row(content["left"], content["ends"][0])
@@ -40,10 +45,10 @@ def array_row(name, content, elements):
     tap_strip(cell, row.pins, 0.5, last + 0.65, "vss")
     box(cell, PSD, 0.77, -1.03, last + 0.38, TAP_TOP + 0.03)
     nets = {net for _, _, net in row.pins}
-    return cell, route(cell, row.pins, nets, row.top + 1.0)
+    return cell, route(cell, row.pins, nets, row.top + 1.0, fast=sorted(nets & apart))
 
 
-def switch_row(switches, inner, elements):
+def switch_row(switches, inner, elements, apart):
     """Every switch on its own island, or a series pair on one island around its inner node."""
     cell = gdstk.Cell("salquad_dac_switches")
     row = Row(cell, elements)
@@ -71,7 +76,8 @@ def switch_row(switches, inner, elements):
     for px, py, net in [pin for pin in row.pins if pin[2] in inner]:
         box(cell, METAL2, px - 0.1, py - 0.145, px + 0.1, py + 0.615)
     pins = [pin for pin in row.pins if pin[2] not in inner]
-    return cell, route(cell, pins, {net for _, _, net in pins}, row.top + 1.0), row.drawn
+    nets = {net for _, _, net in pins}
+    return cell, route(cell, pins, nets, row.top + 1.0, fast=sorted(nets & apart)), row.drawn
 
 
 def assign(units, reference):
@@ -127,6 +133,19 @@ def assign(units, reference):
     return rows
 
 
+def joined(switches, tail):
+    """The tail line and every net that a chain of switches joins to it."""
+    nets, grown = {tail}, True
+    while grown:
+        grown = False
+        for device in switches.values():
+            ends = set(device["nets"][:3:2])
+            if ends & nets and not ends <= nets:
+                nets |= ends
+                grown = True
+    return nets
+
+
 def main():
     cell_name = "salquad_dac"
     dac = read_schematic([cell_name])[cell_name]
@@ -143,20 +162,22 @@ def main():
     drains = {device["nets"][0] for device in units.values()}
     terminals = [net for device in switches.values() for net in device["nets"][:3:2]]
     inner = {net for net in terminals if terminals.count(net) == 2 and net not in drains and net not in ports}
+    apart = joined(switches, QUIET_TAIL)
+    switches = dict(sorted(switches.items(), key=lambda item: not set(item[1]["nets"][:3:2]) & apart))
 
     library = gdstk.Library("salquad", unit=1e-6, precision=5e-9)
     top = gdstk.Cell(cell_name)
     library.add(top)
     rows = assign(units, reference)
     empty = {"left": [None] * SLOTS, "right": [None] * SLOTS, "ends": [None, None]}
-    dummy = array_row("salquad_dac_dummy", empty, elements)
+    dummy = array_row("salquad_dac_dummy", empty, elements, apart)
     library.add(dummy[0])
     stack = [dummy]
     for index, content in enumerate(rows):
-        stack.append(array_row(f"salquad_dac_row{index}", content, elements))
+        stack.append(array_row(f"salquad_dac_row{index}", content, elements, apart))
         library.add(stack[-1][0])
     stack.append(dummy)
-    switch = switch_row(switches, inner, elements)
+    switch = switch_row(switches, inner, elements, apart)
     library.add(switch[0])
 
     drawn = {}
@@ -176,8 +197,13 @@ def main():
     placed = [(cell, tracks, index * pitch - bottom) for index, (cell, tracks) in enumerate(stack)]
     placed.append((switch[0], switch[1], len(stack) * pitch - switch[0].bounding_box()[0][1]))
 
+    # ota3's nets take the spines next to the array, so that their joins to the rows cross no other spine
     nets = ports + sorted({net for _, tracks, _ in placed for net in tracks} - set(ports))
-    spine = {net: -1.0 - i * SPINE_PITCH for i, net in enumerate(nets)}
+    nets = sorted(nets, key=lambda net: (net not in apart, net != QUIET_TAIL))
+    spine, x = {}, -1.0
+    for before, net in zip([None] + nets, nets):
+        x -= 0 if before is None else FAST_PITCH if {before, net} & apart else SPINE_PITCH
+        spine[net] = x
     reach = {}
     for cell, tracks, y in placed:
         top.add(gdstk.Reference(cell, (0, y)))

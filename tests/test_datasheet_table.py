@@ -91,3 +91,26 @@ def test_row_missing_from_report(tmp_path):
     report.write_text(report.read_text().replace('"gain_code_10"', '"gain_code_12"'))
     with pytest.raises(TableError, match="no row gain_code_10"):
         table(case, ["filter"], case / "runs")
+
+
+def test_every_block_extracted(tmp_path):
+    case = copy_case(tmp_path)
+    cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("".join(f"* {name}, extracted by Magic\n.subckt {name} a b\n.ends {name}\n"
+                             for name in ("salquad_bias", "salquad_vcm", "salquad_dac", "salquad_core")))
+    assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == "extracted blocks"
+
+
+def test_core_extracted_among_schematics(tmp_path):
+    case = copy_case(tmp_path)
+    cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("* salquad_bias: beta multiplier\n.subckt salquad_bias a b\n.ends salquad_bias\n"
+                     "* salquad_core, extracted by Magic\n.subckt salquad_core a b\n.ends salquad_core\n")
+    assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == "extracted core"
+
+
+def test_one_drawn_block(tmp_path):
+    case = copy_case(tmp_path)
+    cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("* salquad_vcm, extracted by Magic\n.subckt salquad_vcm a b\n.ends salquad_vcm\n")
+    assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == "extracted salquad_vcm"
