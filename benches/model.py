@@ -88,7 +88,10 @@ class Setting:
         self.tag = tag
 
     def lines(self, title):
-        lines = [title, f".include {self.header}"]
+        # the default solver stalled in gmin stepping on a block run's operating point at fast_cold once the
+        # drawn tail bank was in the runs; KLU reaches it, and gave the same figures to five digits on the ac
+        # and tone decks compared (Design failures, "Model bench stalled on a block run")
+        lines = [title, f".include {self.header}", ".option klu"]
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
         return lines + [f".include {self.netlist}"]

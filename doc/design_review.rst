@@ -198,12 +198,12 @@ published results. Only the review runs quoted in the plan were simulated.
      - moderate
      - A cascoded OTA_O mirror sized for 0.2 V to 0.25 V a device leaves saturation at 1.08 V once ``out`` swings above ``vcm``, and the rejection then fails at slow_cold only.
      - The mirror and its cascodes sized like the copies' cascoded sources, about 80 mV to 100 mV a device.
-     - ``psrr`` at slow_cold with ``out`` held 30 mV above ``vcm`` (``--at outmv=30``) and ``loops`` at slow_cold. Results in the README.
+     - ``psrr`` at slow_cold with ``out`` held 30 mV above ``vcm`` (``--at outmv=30``, every block extracted): held at 30 mV, rejection 33.15 dB at f0 and 56.09 dB at 10 kHz against 34.33 dB and 49.94 dB without the shift, README "Supply rejection". ``loops`` at slow_cold runs in the sign-off run with ``out`` at its own offset; it was not run with the shift.
    * - DR24
      - moderate
      - A rejection read against the band-pass gain at 10 kHz asks for -80 dB, and no code was named.
      - The gain from ``vdd`` to ``out - vcm`` at least 40 dB below the band-pass gain at f0, at the 1 MHz code and Q code 3, read at f0 and at 10 kHz.
-     - Own rows ``psrr_f0`` and ``psrr_10k`` at every corner, ``psrr`` bench.
+     - Own rows ``psrr_f0`` and ``psrr_10k`` at every corner, ``psrr`` bench. ``psrr_10k`` met (41.8 dB worst, slow_hot); ``psrr_f0`` missed after three recorded attempts (33.25 dB worst, fast_hot) and listed in ``signoff/pending``.
    * - DR25
      - moderate
      - In fourth order the supply paths of the two sections add.

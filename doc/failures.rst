@@ -499,9 +499,12 @@ attempts were run.
   cancel: with the supply of every core OTA held quiet the schematic gives
   41.7 dB at tt.
 
-The 10 kHz rejection meets 40 dB at every corner. At f0 the best figure with
-every block drawn is 33.6 dB at tt (``psrr``, extracted blocks), so
-``psrr_f0`` stays in the pending list with that figure.
+With every block drawn and extracted (``psrr`` in ``signoff run
+signoff/salquad.toml``, after the tail bank's change for OTA3's line) the
+10 kHz rejection is 41.8 dB at slow_hot and 47.7 dB to 55.1 dB elsewhere, and
+the rejection at f0 is 33.25 dB at fast_hot, 33.34 dB at fast_cold, 33.68 dB
+at slow_hot, 33.72 dB at tt and 34.33 dB at slow_cold, so ``psrr_f0`` stays
+in the pending list with its worst figure.
 
 Cascoded vcaso source without headroom
 --------------------------------------
@@ -572,3 +575,22 @@ switch row: 0.45 pF on the path at the 1 MHz code and Q code 0, 1.89 pF over
 all of them, and -43.33 dBc at tt (one run of the same deck with the new
 extraction of the bank). The bank grew from 290.2 x 327.0 um to
 314.2 x 477.0 um, and the top from 558.4 x 402.4 um to 582.4 x 552.4 um.
+In the sign-off run with the change (``tone``, every block drawn), THD at
+10 mV is -43.26 dBc at Q code 0 (tt) and, at the nominal code, -45.13 dBc at
+fast_cold and -48.89 dBc at tt, against -55.7 dBc and -59.7 dBc with the bank
+as its schematic. The rows hold, and what the nominal code still loses to
+the drawn bank was not traced to a net.
+
+Model bench stalled on a block run
+----------------------------------
+
+In the sign-off run with every block drawn, the ``model`` bench at
+fast_cold did not finish within signoff's 30 minutes: its OTA3 block run with
+the x8 copies on (``ota3_en8``) stayed in dynamic gmin stepping on the
+operating point of each AC run, over 12 minutes for the first while the other
+benches ran beside it and over 3 minutes alone, with ngspice's default solver
+(``model_f0`` gave no value there). The same deck with ``.option klu`` ran
+whole in 45 s. KLU had given the same figures to five digits on the ``ac``
+deck at tt (f0 953.10 kHz, Q 0.97663) and to 0.04 dB on the ``tone`` deck at
+Q code 0 (-43.37 dBc against -43.33 dBc), so the model bench's transistor
+runs now use it; the other benches keep the default solver.

@@ -16,7 +16,9 @@ CHANNEL = ["vss", "f0_0", "f0_1", "f0_2", "f0_3", "f0_4", "q_0", "q_1", "q_2", "
            "t1", "t2", "t3", "ta", "to", "cfb", "vcasp", "vcasn", "vcaso",
            "inp", "inn", "out", "en_a8", "en_lp8", "en_bp8", "en_bp16", "en_hp8", "vdd"]
 
-# supply current stays under 0.2 mA, so straps of 3 um carry it with no measurable drop
+# the largest supply current, band-stop at fast_hot, is about 0.22 mA (power bench). a 3 um metal4 rail along
+# the 552 um channel is about 184 squares, 16 ohm at the 88 mohm a square of magic's extraction rules, so even
+# the whole current drawn at the far end drops under 4 mV; the extraction of the top carries no resistance
 RAILS = ["vdd", "vss"]
 RAIL_WIDTH = 3.0
 LINE_WIDTH = 0.3

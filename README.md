@@ -26,49 +26,66 @@ output OTA wired as a resistor.
 ## Results
 
 The table holds the figures of `signoff run signoff/salquad.toml` at the
-commit "Verilog-A model with block runs cut out of the extracted core,
-control block through the OpenROAD flow and in the power bench, plots and
-datasheet draft", over the five corners of the specification (tt, slow_cold,
-slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples where a row
-asks for them. The run ends in `SIGNOFF PASS`. Every filter figure comes from
-the drawn core extracted by Magic inside the whole circuit, with the bias,
-vcm generator and tail bank as schematics, which is why signoff's row lines
-call these figures "on the schematic". The model row sets the
-Verilog-A model against the same netlist, and the control rows come from the
-RTL in Icarus, the routed block and, in the power bench, the synthesised
-netlist in the kit's standard cells as transistors. The datasheet
-`doc/datasheet.md` holds the minimum, typical and maximum of every row.
+commit "Tail bank: OTA3's line and the drains switched onto it set apart,
+wire loads of the top's lines from its extraction; datasheet table tells
+fully extracted runs", over the five corners of the specification (tt,
+slow_cold, slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples
+where a row asks for them. Every filter figure comes from the whole analog
+top with all four leaf blocks (bias, vcm generator, tail bank and core) drawn
+and extracted by Magic, and the lines between them carried as wire loads
+from the extraction of the drawn top, so no row runs on a schematic block.
+That run took 5108 s and ended in `SIGNOFF FAIL` on two items: `psrr_f0`,
+which now stands in `signoff/pending`, and `model_f0` at fast_cold, whose
+bench did not finish in signoff's 30 minutes (Design failures, "Model bench
+stalled on a block run"). The `model` row below comes from `signoff sim
+signoff/salquad.toml model` after that fix, at the commit that holds it. The
+model row sets the Verilog-A model against the same netlist, and the control
+rows come from the RTL in Icarus, the routed block and, in the power bench,
+the synthesised netlist in the kit's standard cells as transistors. The
+datasheet `doc/datasheet.md` holds the minimum, typical and maximum of every
+row.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 741.0 kHz (1223.5 kHz at fast_cold, 954.5 kHz at tt) | slow_cold | met |
-| f0 error after a trim at 27 C | at most 8 % | 2.17 % | fast_cold | met |
-| Q at the nominal code | 0.85 to 1.15 | 0.966 (0.966 to 0.998) | slow_cold | met |
-| Q over ten mismatch samples | 0.85 to 1.15 | 0.939 (0.939 to 1.033) | slow_cold, sample 8 | met |
-| f0 at code 0 | at most 250 kHz | 191.5 kHz | fast_hot | met |
-| f0 at code 31 | at least 1000 kHz | 1056.1 kHz | slow_hot | met |
-| Q shift from 250 kHz to 1 MHz | at most 10 % | 8.48 % | fast_hot | met |
-| THD, 10 mV at f0 | at most -40 dBc | -55.7 dBc | fast_cold | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 232.1 uVrms (211.3 at tt) | slow_hot | met |
-| supply power, worst response | at most 200 uW | 172.6 uW (BS, control logic included) | tt | met |
-| gain at f0 from power-up | -2 to 2 dB | -0.72 dB (-0.72 to +0.42) | slow_hot | met |
-| phase margin | at least 60 deg | 90.6 deg | fast_cold | met |
-| bias settling after the supply ramp | at most 20 us | 3.64 us | slow_cold | met |
-| five responses against equation (12) | at most 10 % | 6.23 % | tt | met |
-| model f0 against the transistors | at most 4 % | 1.21 % (0.37 to 1.21) | fast_hot | met |
+| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 740.4 kHz (1221.2 kHz at fast_cold, 953.1 kHz at tt) | slow_cold | met |
+| f0 error after a trim at 27 C | at most 8 % | 2.34 % | fast_cold | met |
+| Q at the nominal code | 0.85 to 1.15 | 0.969 (0.969 to 1.002) | slow_cold | met |
+| Q over ten mismatch samples | 0.85 to 1.15 | 0.914 (0.914 to 1.029) | slow_cold, sample 1 | met |
+| f0 at code 0 | at most 250 kHz | 191.0 kHz | fast_hot | met |
+| f0 at code 31 | at least 1000 kHz | 1054.2 kHz | slow_hot | met |
+| Q shift from 250 kHz to 1 MHz | at most 10 % | 8.22 % | fast_hot | met |
+| THD, 10 mV at f0 | at most -40 dBc | -45.1 dBc (-48.9 at tt) | fast_cold | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 219.5 uVrms (205.5 at tt) | slow_hot | met |
+| supply power, worst response | at most 200 uW | 174.7 uW (BS, control logic included) | tt | met |
+| gain at f0 from power-up | -2 to 2 dB | -1.08 dB (-1.08 to +0.63) | slow_hot | met |
+| phase margin | at least 60 deg | 88.3 deg | fast_hot | met |
+| bias settling after the supply ramp | at most 20 us | 5.48 us | slow_hot | met |
+| five responses against equation (12) | at most 10 % | 6.63 % | tt | met |
+| model f0 against the transistors | at most 4 % | 1.50 % (0.46 to 1.50) | fast_hot | met |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
 | worst slack of the routed control block, 5 % derate | at least 0 ns | 0.157 ns (hold) | fast Liberty corner | met |
 | routing violations of the control block | 0 | 0 | OpenROAD | met |
-| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -57.0 dBc | tt | met |
-| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -56.1 dBc | tt | met |
-| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.43 and -0.87 dB | tt | met |
-| output noise at f0 code 13 (own row) | at most 250 uVrms | 232.8 uVrms | tt | met |
-| output pole, 1 MHz code (own row) | at least 10 MHz | 15.4 MHz | slow_cold | met |
-| output pole, f0 code 13 (own row) | at least 10 MHz | 19.9 MHz | fast_cold | met |
-| bias start from a dead loop (own row) | at most 20 us | 4.94 us | slow_cold | met |
+| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -46.7 dBc | tt | met |
+| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -43.3 dBc | tt | met |
+| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.45 and -1.05 dB | tt | met |
+| output noise at f0 code 13 (own row) | at most 250 uVrms | 227.5 uVrms | tt | met |
+| output pole, 1 MHz code (own row) | at least 10 MHz | 16.4 MHz | slow_cold | met |
+| output pole, f0 code 13 (own row) | at least 10 MHz | 20.2 MHz | fast_cold | met |
+| bias start from a dead loop (own row) | at most 20 us | 2.72 us | slow_cold | met |
 | control outputs at a wrong level, logic in transistors (own row) | 0 | 0 | every corner | met |
-| THD, 30 mV at f0 (stretch) | at most -40 dBc | -38.6 dBc | fast_cold | missed |
-| trimmed f0 within 5 % (stretch) | at most 5 % | 2.17 % | fast_cold | met |
+| supply rejection at f0 (own row) | at least 40 dB | 33.25 dB (33.72 at tt) | fast_hot | missed, pending |
+| supply rejection at 10 kHz (own row) | at least 40 dB | 41.83 dB (48.80 at tt) | slow_hot | met |
+| THD, 30 mV at f0 (stretch) | at most -40 dBc | -33.0 dBc | fast_cold | missed |
+| trimmed f0 within 5 % (stretch) | at most 5 % | 2.34 % | fast_cold | met |
+
+Against the earlier results, with the drawn core and the other blocks as
+schematics, the drawn tail bank costs THD: at 10 mV the worst corner went
+from -55.7 dBc to -45.1 dBc, and at 30 mV from -38.6 dBc to -33.0 dBc (Design
+failures, "Tail line of OTA3 loaded by the drawn tail bank"). With the supply
+rejection change and the drawn blocks together, the power at tt rose by
+2.1 uW (174.7 against 172.6 uW) and the phase margin fell by 2.3 degrees
+(88.3 against 90.6), while the noise (219.5 against 232.1 uVrms at slow_hot)
+and the output pole (16.4 against 15.4 MHz at slow_cold) came out better.
 
 On the schematic core (`signoff sim ... ac --schematic`, at the commit "Core
 wiring cut, series resistors and bias resistor recentred, output OTA bank at
@@ -77,29 +94,83 @@ notes", whose circuit is the same), f0 at the 1 MHz code spans 756.4 kHz
 (slow_cold) to 1254.4 kHz (fast_cold), and Q over the ten mismatch samples
 spans 0.943 to 1.022 over the five corners.
 
-The drawn core passes `signoff run signoff/salquad_core.toml`: the kit's DRC
-with no error, an LVS match, and `core_q` on the extracted core at every
-corner (figures under "Drawn core"). The smallest margins are the noise at
-slow_hot, 7 % below 250 uVrms, and the Q shift over the codes at fast_hot,
-1.5 points below 10 %. The trim picks code 13 at the fast corners, 19 at tt
-and 28 at the slow corners (`trim`, extracted). The planted faults are all
-caught: a Q scaling slip in the tail bank generator and a current follower
-whose z1 mirror is drawn twice as wide (both by `q_nominal`), and a reserved
-mode decoded as band-pass (by `ctrl_bench`). The open items, with their
-reasons, are listed in `signoff/pending`, and the design failures met so far
-in `doc/failures.rst`.
+Each drawn block and the analog top pass their own configurations (DRC,
+LVS, their row; the top also its LEF and its planted fault, figures under
+"Drawn blocks and the analog top"). The smallest margins of the run are the
+vcm level at slow_hot, 8 mV under its 0.58 V bound (`vcm_window`), the Q shift
+over the codes at fast_hot, 1.8 points below 10 %, the supply rejection at
+10 kHz at slow_hot, 1.8 dB above 40 dB, and THD at Q code 0, 3.3 dB under
+-40 dBc. The trim picks code 13 at the fast corners, 19 at tt and 28 at the
+slow corners (`trim`). The planted faults are all caught: a Q scaling slip in
+the tail bank generator and a current follower whose z1 mirror is drawn
+twice as wide (both by `q_nominal`), a reserved mode decoded as band-pass (by
+`ctrl_bench`), crossed pair drains in the core and two tail lines swapped in
+the top (both by LVS). The open items, with their reasons, are listed in
+`signoff/pending`, and the design failures met so far in `doc/failures.rst`.
+
+### Supply rejection
+
+The `psrr` bench puts an AC source on `vdd` of the whole circuit, holds the
+inputs at `vcm` through the usual driver, sets the 1 MHz code and Q code 3,
+and prints the rejection as the band-pass gain at f0 less the gain from `vdd`
+to `out - vcm`, read at f0 and at 10 kHz (design-review finding DR24), with
+the DC offset of `out` against `vcm`. Before the change below the supply
+reached `out` at about -25 dB, flat from 10 kHz to 1 MHz, through OTA_O's
+PMOS mirror, whose output sat at `vcm` while its diode sat one VSG below
+`vdd`. OTA_O now has low-voltage PMOS cascodes on both sides of its mirror
+and an NMOS cascode on its diode-side input device, on a gate line `vcaso` of
+its own from the bias, and the bias's PMOS gate line `pg` is decoupled to
+`vdd` by 6 pF (Design failures, "Supply passed to the output by OTA_O's
+mirror").
+
+| corner | rejection at f0 (dB) | rejection at 10 kHz (dB) | offset of `out` (mV) |
+|---|---|---|---|
+| tt | 33.72 | 48.80 | -4.85 |
+| slow_cold | 34.33 | 49.94 | -3.71 |
+| slow_hot | 33.68 | 41.83 | -7.58 |
+| fast_cold | 33.34 | 55.13 | -2.65 |
+| fast_hot | 33.25 | 47.71 | -3.75 |
+
+(`psrr` in the sign-off run, every block drawn and extracted.) `psrr_10k` is
+met at every corner. `psrr_f0` misses 40 dB by about 6.7 dB after three
+recorded attempts, and stands in `signoff/pending` with its worst figure: the
+rest is spread over the core OTAs' own supply paths, which with every core
+OTA's supply held quiet give 41.7 dB at tt on the schematic.
+
+The offset of `out` against `vcm` no longer follows the supply: -5.31, -4.85
+and -4.46 mV at 1.08, 1.2 and 1.32 V at tt, against 3.3, 9.3 and 14.4 mV
+before (`signoff sim signoff/salquad.toml psrr --corner tt --at vdd=...`,
+every block extracted). With `out` held 30 mV above `vcm` at slow_cold
+(design-review finding DR23, `psrr --corner slow_cold --at outmv=30`),
+the bench held `out` at 30 mV, f0 was 739.3 kHz, the band-pass gain
++2.58 dB, and the rejection 33.15 dB at f0 and 56.09 dB at 10 kHz, against
+34.33 dB and 49.94 dB at slow_cold without the shift. The rejection at f0
+moves by 1.2 dB, so the shift leaves the mirror working; the devices'
+operating points were not printed. The `loops` bench at slow_cold (phase
+margin in the results table) runs with `out` at its own offset and was not
+run with the shift.
+
+Against the earlier results (drawn core, the other blocks as schematics) the
+whole change, the drawn blocks included, moves the noise from 232.1 to 219.5
+uVrms at slow_hot, the output pole from 15.4 to 16.4 MHz at slow_cold, the
+phase margin from 90.6 to 88.3 degrees and the power at tt from 172.6 to
+174.7 uW; the cost in THD comes from the drawn tail bank (results table).
+The runs do not separate the supply rejection change from the drawn blocks.
 
 ### Supply, Q code and f0 code
 
-f0 at the 1 MHz code at tt is 936.7, 954.5 and 970.8 kHz at 1.08, 1.2 and
-1.32 V (`signoff sim signoff/salquad.toml ac --corner tt --at vdd=...`,
-extracted core, at the commit of the results table), 1.8 % each way. The
+f0 at the 1 MHz code at tt is 935.4, 953.1 and 969.5 kHz at 1.08, 1.2 and
+1.32 V (the same `psrr` runs, every block extracted), 1.8 % each way. The
 bias current itself moves 0.25 % over that range. The rest comes from the
 OTAs (see the design failures).
 
+The tables below come from the commit of the earlier results (drawn core
+extracted, the bias, vcm generator and tail bank as schematics), and were
+not run again with every block drawn.
+
 H at f0 follows OTA3's tail, which is (q + 1) / 4 of the f0 tail, because the
-input OTA's tail is a copy of OTA3's bank (`ac`, tt, extracted, same run as
-the supply figures).
+input OTA's tail is a copy of OTA3's bank (`ac`, tt, extracted core, at the
+commit of the earlier results).
 
 | Q code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -191,9 +262,9 @@ below (same runs).
 The biquad core `salquad_core` (the four OTAs, OTA_O, the current follower,
 C1, C2 and their series resistors) is drawn by `layout/salquad_core.py`, a
 gdstk script that `make layout` runs to write `build/gds/salquad_core.gds`
-from the device sizes in `cells/`. Its area is 60,703 um2 (237 um by
-256 um), about 13 % of it the two 63.2 um cap_cmim squares. `make layout-picture`
-draws `doc/salquad_core.png`.
+from the device sizes in `cells/`. Its area is 62,374 um2 (237.3 um by
+262.8 um), about 13 % of it the two 63.2 um cap_cmim squares. `make layout-picture`
+draws `doc/salquad_core.png` and `doc/salquad.png`.
 
 ![salquad_core](doc/salquad_core.png)
 
@@ -210,9 +281,10 @@ identical and routed alike, and the current follower's common-gate device
 sits in its own well tied to `x`.
 
 `signoff run signoff/salquad_core.toml` (kind analog) gives no error in the
-kit's KLayout DRC, an LVS match in netgen (199 devices and 19 ports, as signoff counts them), and `core_q` met on
-the extracted core at every corner: 0.972 at tt, 0.966 at slow_cold, 0.968 at
-slow_hot, 0.981 at fast_cold and 0.998 at fast_hot. The planted layout fault
+kit's KLayout DRC, an LVS match in netgen (202 devices and 20 ports, as signoff counts them), and `core_q` met on
+the extracted core at every corner: 0.973 at tt, 0.967 at slow_cold, 0.968 at
+slow_hot, 0.981 at fast_cold and 0.998 at fast_hot (at the commit named under
+"Results"). The planted layout fault
 (`tests/faults/layout_crossed_pair.patch`, crossed drains of every
 interdigitated pair) is caught by LVS. The extracted wiring puts about
 100 fF on `out`, 96 fF on `x`, 88 fF on each of n1 and n2, and 14 fF to
@@ -226,6 +298,57 @@ on the drawn core, holds both rules, and the project writes no check that its
 sign-off makes, so no such script is kept here. The core passes that deck
 with no error.
 
+### Drawn blocks and the analog top
+
+Every leaf block of the analog top is drawn by a short gdstk script under
+`layout/` that reads its cell's netlist, and the pieces that the scripts
+share (a finger row, a tap strip, a track router for one row) are in
+`layout/pieces.py`. Each drawn block has a configuration of kind analog with
+the kit's DRC, an LVS match and one row of its own, and all five end in
+`SIGNOFF PASS` (`signoff run signoff/salquad_X.toml`, at the commit named
+under "Results"):
+
+| block | script | size (um) | area (um2) | LVS | own row, worst figure |
+|---|---|---|---|---|---|
+| bias `salquad_bias` | `layout/salquad_bias.py` | 78.9 x 118.8 | 9,375.5 | 28 devices, 7 ports | `bias_start_us`, start from a dead loop: 0.237 us at slow_hot (at most 20 us) |
+| vcm generator `salquad_vcm` | `layout/salquad_vcm.py` | 93.1 x 69.4 | 6,461.8 | 4 devices, 4 ports | `vcm_window`: 0.4487 V to 0.5720 V over the corners (0.42 V to 0.58 V) |
+| tail bank `salquad_dac` | `layout/salquad_dac.py` | 314.2 x 477.0 | 149,867.7 | 169 devices, 17 ports | `dac_step_error`, largest f0 step error over the 32 codes: 0.082 steps at tt (at most 0.5) |
+| core `salquad_core` | `layout/salquad_core.py` | 237.3 x 262.8 | 62,374 | 202 devices, 20 ports | `core_q`: 0.967 to 0.998 |
+| analog top `salquad` | `layout/salquad.py` | 582.5 x 552.4 | 321,727 | 403 devices, 19 ports | `top_f0`, f0 at the 1 MHz code with the whole top extracted: 740.3 kHz (slow_cold) to 1221.1 kHz (fast_cold) |
+
+The beta multiplier's 1 : 8 devices stand in one common-centroid row with
+the single device in the middle and dummies at the ends, its rppd is one
+strip between two dummy strips, and the bias's PMOS gate line `pg` is
+decoupled to `vdd` by 6 pF. The vcm generator's two rppd are identical, side
+by side with a dummy strip at each outer side. The tail bank is one array of
+identical 1 um / 4 um fingers on one gate line `ib` and one source line, 40
+rows of 56 fingers with a dummy finger at each row end and a dummy row under
+and over the array; each top row mirrors a bottom row through the array
+centre, so every device of every bank is two groups about one centroid, with
+the reference fingers in the middle. The switches take one row above the
+array. OTA3's tail line and the drains that its switches join to it take
+tracks and spines at a wider pitch, because their capacitance turned into a
+second harmonic (Design failures, "Tail line of OTA3 loaded by the drawn
+tail bank").
+
+`layout/salquad.py` places the four blocks, each as the cell that its own
+script writes, on both sides of a channel of Metal4 lines, one line a net,
+with the tail bank and the vcm generator on the left and the core and the
+bias on the right, and joins every block port to its line by one Metal5
+wire. The supply runs as two 3 um Metal4 rails along the channel. Each port
+of `salquad` is labelled on its line with the schematic's name, and a pin
+of its own metal reaches the macro's edge. `make lef` writes
+`build/lef/salquad.lef` from the GDS with Magic, and signoff's `lef` check
+accepts it (19 pins, no metal outside a pin or an obstruction). The planted
+fault `tests/faults/top_tails_swapped.patch` swaps two tail lines in
+`layout/salquad.py`, and LVS catches it. The lines between the blocks carry
+wire loads in `cells/salquad.spice`, each the capacitance of the net in the
+top's extraction less that of the blocks' own extractions (21 fF on `vcasp`,
+32 fF on `vcasn` and `vcaso`, 49 fF on `vcm`, 5 fF to 15 fF on the tail
+lines), because `signoff/salquad.toml` lists leaf blocks only.
+
+![The analog top](doc/salquad.png)
+
 ### Verilog-A model
 
 `model/salquad.va` models the whole filter by its equations: each OTA a
@@ -236,15 +359,18 @@ copies as the control logic does. `make model` compiles it with OpenVAF, and
 `[spice] osdi` in `signoff/salquad.toml` loads it. The `model` bench cuts
 each block out of the extracted core, runs it alone at the corner, loads the
 figures into the model, and compares the model's band-pass f0 with the whole
-circuit in transistors at the same corner.
+circuit in transistors at the same corner. The table comes from `signoff sim
+signoff/salquad.toml model` at the five corners with every block drawn and
+extracted, at the commit that gives the bench's transistor runs the KLU
+solver.
 
 | corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
 |---|---|---|---|---|---|
-| tt | 958.9 | 954.5 | 0.47 % | 0.972 | 0.972 |
-| slow_cold | 743.7 | 741.0 | 0.37 % | 0.968 | 0.966 |
-| slow_hot | 758.5 | 754.4 | 0.54 % | 0.967 | 0.968 |
-| fast_cold | 1228.8 | 1223.5 | 0.44 % | 0.982 | 0.981 |
-| fast_hot | 1231.4 | 1216.8 | 1.21 % | 0.990 | 0.998 |
+| tt | 958.9 | 953.1 | 0.60 % | 0.972 | 0.976 |
+| slow_cold | 743.8 | 740.4 | 0.46 % | 0.968 | 0.969 |
+| slow_hot | 758.4 | 753.5 | 0.65 % | 0.966 | 0.971 |
+| fast_cold | 1228.9 | 1221.2 | 0.63 % | 0.982 | 0.985 |
+| fast_hot | 1230.6 | 1212.4 | 1.50 % | 0.988 | 1.002 |
 
 Two records run on the model (each a make target on two cores, tables in
 `build/sweeps/`). `make model-thd` gives THD at f0 against the input
@@ -342,16 +468,26 @@ Python packages (numpy, pytest, gdstk, matplotlib and pillow) are installed
 into `build/venv` by `make venv`.
 
 Run the sign-off of every configuration in `signoff/` (the whole filter in
-`signoff/salquad.toml`, the drawn core in `signoff/salquad_core.toml`), after
-building the core's GDS, the bank netlist, the compiled model and the
-control netlist, and print the open items:
+`signoff/salquad.toml`, the drawn blocks in `signoff/salquad_bias.toml`,
+`signoff/salquad_vcm.toml`, `signoff/salquad_dac.toml` and
+`signoff/salquad_core.toml`, and the drawn analog top with its LEF in
+`signoff/salquad_top.toml`), after drawing every block and the top, writing
+the LEF, the bank netlist, the compiled model and the control netlist, and
+print the open items:
 
     make signoff
 
-On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
-signoff) took 1055 s on eight cores at the commit "Model bench: one helper
-drives the block runs' ac sources in turn", and both configurations ended in
-`SIGNOFF PASS` with the figures of the results table.
+With every block drawn and extracted, `signoff run signoff/salquad.toml`
+alone took 5108 s on eight cores (the run of the results table), while the
+whole of `.ci/run` took 1055 s with the tail bank as its schematic (at the
+commit "Model bench: one helper drives the block runs' ac sources in
+turn"): the extracted bank brings
+2,448 devices and 3,400 wiring capacitors into every run, and the `power`
+bench, which also carries the control logic in transistors, takes about 23
+minutes a corner. `.ci/run` (make venv, make test, make signoff) therefore
+now takes well over 40 minutes. ngspice's KLU solver ran the
+`ac` deck 1.6 times faster with the same figures, and is used only by the
+`model` bench so far.
 
 Run the tests of the measurement code:
 
@@ -370,8 +506,10 @@ all at f0 code 18), and `doc/plots.py` draws the curves `doc/plot_*.png` from
 those runs and from the model's THD table, so `make model-thd` must run
 first.
 
-gdstk draws the core, KLayout, Magic and netgen are run by signoff for DRC,
-extraction and LVS, and KLayout draws the layout picture.
+gdstk draws every block and the top, KLayout, Magic and netgen are run by
+signoff for DRC, extraction and LVS, Magic writes the top's LEF (`make lef`),
+and `make layout-picture` runs `layout/picture.py` in KLayout, which draws
+`doc/salquad_core.png` and `doc/salquad.png` from the GDS.
 
 Five sweeps run outside CI, each on two cores, and write their tables to
 `build/sweeps/`. `make model-thd` and `make trim-table` run the Verilog-A

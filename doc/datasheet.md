@@ -97,16 +97,18 @@ current values of the other two. `rst_n` low sets the reset values at once.
 f0 rises with the code, but less than in proportion to (code + 2) at the
 upper codes, where the pairs leave weak inversion. The `trim` bench of the
 sign-off run under "Electrical characteristics" gives these f0 values at tt
-and 27 C (extracted core), and its `ac` bench gives 954.5 kHz at code 18.
+and 27 C (every block extracted), and its `ac` bench gives 953.1 kHz at code
+18.
 
 | f0 code | 0 | 15 | 19 | 20 | 21 | 23 | 31 |
 |---|---|---|---|---|---|---|---|
-| f0 at tt (kHz) | 135.8 | 847.1 | 989.4 | 1023.7 | 1057.2 | 1122.3 | 1358.2 |
+| f0 at tt (kHz) | 135.8 | 845.8 | 987.9 | 1022.2 | 1055.2 | 1120.0 | 1355.6 |
 
 ![f0 against the f0 code at tt](plot_tuning.png)
 
 The curve comes from the `tuning` bench at tt on the extracted core, as run by
-`make plots`.
+`make plots` at the commit of the earlier plots, with the bias, vcm generator
+and tail bank as schematics; it was not drawn again with every block drawn.
 
 The Q code also scales the gain at f0, because OTA_A's tail is a copy of
 OTA3's bank. The figures below come from the `ac` bench at tt with each Q
@@ -178,13 +180,12 @@ The run salquad ends in PASS. It simulates salquad_core extracted and salquad_bi
 
 The run salquad_core ends in PASS. It simulates salquad_core extracted.
 
-In an "extracted core" row, `salquad_core` as drawn by the project's gdstk
-script and extracted by Magic (wiring capacitance, no wire resistance) is
-simulated inside the whole filter. `salquad_bias`, `salquad_vcm` and
-`salquad_dac` are simulated from their schematics with junction areas and
-estimated wire loads, so signoff's own table calls these rows "on the
-schematic". The `responses` row compares the five responses of the
-extracted filter with equation (12) evaluated from block runs on the
+In an "extracted blocks" row, the bias, the `vcm` generator, the tail bank
+and the core, each drawn by the project's gdstk script and extracted by
+Magic (wiring capacitance, no wire resistance), are simulated inside the
+whole filter, and the lines between them carry wire loads taken from the
+extraction of the drawn top. The `responses` row compares the five responses
+of the extracted filter with equation (12) evaluated from block runs on the
 schematic cells. "RTL in Icarus" is the control logic's self-checking bench
 and reset test, and "routed control block" the kit's OpenROAD flow on the
 same RTL. The `model_f0` row sets the Verilog-A model against the extracted
@@ -215,22 +216,22 @@ output is checked 300 ns before the next burst, and a level between 20 % and
 project's own configuration holds `power.ctrl_errors` at zero at every corner.
 
 The supply power in uW, averaged over the last 4 us of each window, with the
-control logic on the IP's supply (`power`, every corner, extracted core, the
-sign-off run):
+control logic on the IP's supply (`power`, every corner, every block
+extracted, the sign-off run):
 
 | corner | BP (reset) | LP | HP | BS | AP | AP, f0 code 13, Q code 4 | control errors |
 |---|---|---|---|---|---|---|---|
-| tt | 137.3 | 137.3 | 156.8 | 172.6 | 168.9 | 145.3 | 0 |
-| slow_cold | 77.3 | 77.4 | 87.7 | 96.6 | 94.9 | 81.9 | 0 |
-| slow_hot | 131.6 | 131.5 | 147.4 | 163.0 | 162.8 | 140.5 | 0 |
-| fast_cold | 132.1 | 132.2 | 154.1 | 168.7 | 161.5 | 138.6 | 0 |
-| fast_hot | 223.2 | 223.2 | 256.0 | 281.6 | 274.6 | 236.2 | 0 |
+| tt | 139.4 | 139.4 | 158.9 | 174.7 | 171.0 | 147.5 | 0 |
+| slow_cold | 78.7 | 78.8 | 89.1 | 98.0 | 96.3 | 83.3 | 0 |
+| slow_hot | 133.7 | 133.6 | 149.5 | 165.1 | 165.0 | 142.7 | 0 |
+| fast_cold | 134.1 | 134.2 | 156.0 | 170.7 | 163.4 | 140.7 | 0 |
+| fast_hot | 225.9 | 225.8 | 258.6 | 284.2 | 277.1 | 238.9 | 0 |
 
 The specification limits the power at tt only. At fast_hot the band-stop
-response draws 281.6 uW. The load of f0 code 13 and Q code 4 lowers the
-all-pass power by the ratio of the tails (0.86 at every corner), which shows
-that the loaded code reached the tail bank. In the 2 us after a mode change,
-`out` moves up to 138 mV from `vcm` at tt and up to 439 mV at slow_cold
+response draws 284.2 uW. The load of f0 code 13 and Q code 4 lowers the
+all-pass power by the ratio of the tails (0.86 at tt), which shows that the
+loaded code reached the tail bank. In the 2 us after a mode change, `out`
+moves up to 140 mV from `vcm` at tt and up to 448 mV at slow_cold
 (`mode_step_mv` of the same runs). No row limits this step, and a system that
 switches the response must wait for the filter to settle.
 
@@ -241,8 +242,35 @@ switches the response must wait for the filter to settle.
 ![Output noise density at tt](plot_noise.png)
 
 These three curves come from the `ac` bench at the five corners and from the
-`responses` and `noise` benches at tt, on the extracted core, as run by
-`make plots`.
+`responses` and `noise` benches at tt, on the extracted core with the bias,
+vcm generator and tail bank as schematics, as run by `make plots` at the
+commit of the earlier plots; they were not drawn again with every block
+drawn.
+
+## Supply rejection
+
+The `psrr` bench puts an AC source on `vdd`, holds the inputs at `vcm`
+through the bench driver, sets the 1 MHz code and Q code 3, and gives the
+rejection as the band-pass gain at f0 less the gain from `vdd` to
+`out - vcm` (own rows `psrr_f0` and `psrr_10k`, at least 40 dB; `psrr`, every
+block extracted, the sign-off run):
+
+| corner | at f0 (dB) | at 10 kHz (dB) | DC offset of `out` against `vcm` (mV) |
+|---|---|---|---|
+| tt | 33.72 | 48.80 | -4.85 |
+| slow_cold | 34.33 | 49.94 | -3.71 |
+| slow_hot | 33.68 | 41.83 | -7.58 |
+| fast_cold | 33.34 | 55.13 | -2.65 |
+| fast_hot | 33.25 | 47.71 | -3.75 |
+
+The rejection at 10 kHz meets 40 dB at every corner, and the rejection at f0
+misses it by up to 6.7 dB (listed under "What is not covered"). OTA_O's
+mirror is cascoded on a gate line `vcaso` of its own, and the bias's PMOS
+gate line is decoupled to `vdd` by 6 pF, so the offset of `out` stays at
+-5.31, -4.85 and -4.46 mV at 1.08, 1.2 and 1.32 V at tt (`psrr --at
+vdd=...`), where it followed the supply from 3.3 to 14.4 mV before. With
+`out` held 30 mV above `vcm` at slow_cold the rejection is 33.15 dB at f0 and
+56.09 dB at 10 kHz (`psrr --at outmv=30`).
 
 ## Verilog-A model
 
@@ -277,16 +305,18 @@ finds f0 and Q of each as the `ac` bench does.
 
 | corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
 |---|---|---|---|---|---|
-| tt | 958.9 | 954.5 | 0.47 % | 0.972 | 0.972 |
-| slow_cold | 743.7 | 741.0 | 0.37 % | 0.968 | 0.966 |
-| slow_hot | 758.5 | 754.4 | 0.54 % | 0.967 | 0.968 |
-| fast_cold | 1228.8 | 1223.5 | 0.44 % | 0.982 | 0.981 |
-| fast_hot | 1231.4 | 1216.8 | 1.21 % | 0.990 | 0.998 |
+| tt | 958.9 | 953.1 | 0.60 % | 0.972 | 0.976 |
+| slow_cold | 743.8 | 740.4 | 0.46 % | 0.968 | 0.969 |
+| slow_hot | 758.4 | 753.5 | 0.65 % | 0.966 | 0.971 |
+| fast_cold | 1228.9 | 1221.2 | 0.63 % | 0.982 | 0.985 |
+| fast_hot | 1230.6 | 1212.4 | 1.50 % | 0.988 | 1.002 |
 
-The row `model_f0` allows 4 %. The model sits above the extracted core at
+The row `model_f0` allows 4 %. The model sits above the extracted circuit at
 every corner, most at fast_hot, where the lag of the drawn mirrors is largest
-against the loop. The figures come from the `model` bench of the sign-off run
-named under "Electrical characteristics".
+against the loop. The figures come from `signoff sim signoff/salquad.toml
+model` at the five corners, every block extracted, at the commit that gives
+the bench's transistor runs the KLU solver (Design failures, "Model bench
+stalled on a block run").
 
 The planted circuit fault `follower_gain_doubled` draws the follower's z1
 mirror device twice as wide. On a patched copy, the `model` bench at tt gives
@@ -297,15 +327,19 @@ above them, and the sign-off run catches the fault by `q_nominal` (Q from
 ![Band-pass response of the model and the transistors at tt](plot_model.png)
 
 The table below is a record of `make model-thd` (`signoff sim sweeps/model.toml
-model_thd` at the five corners, 163 s on two cores, extracted core, on the
-circuit of the sign-off run), which runs the model from the same block
-runs for 16 periods of a tone at its own f0, after 20 periods of settling,
-and takes harmonics 2 to 9. The model's pairs are symmetric, so it gives only
-odd harmonics. The transistors also give second harmonic, and at 10 mV the
-`tone` bench gives -55.7 dBc at fast_cold and -59.7 dBc at tt (extracted
-core, sign-off run), 4 dB and 5 dB worse than the model. At 30 mV the transistors
-give -38.6 dBc at fast_cold and -39.4 dBc at slow_cold, against -41.1 dBc and
--41.0 dBc on the model.
+model_thd` at the five corners, 163 s on two cores, extracted core with the
+bias, vcm generator and tail bank as schematics, at the commit of the earlier
+sign-off run), which runs the model from the same block runs for 16 periods
+of a tone at its own f0, after 20 periods of settling, and takes harmonics 2
+to 9; it was not run again with every block drawn. The model's pairs are
+symmetric, so it gives only odd harmonics. The transistors also give second
+harmonic: at 10 mV the `tone` bench gave -55.7 dBc at fast_cold and -59.7 dBc
+at tt with the bank as its schematic, 4 dB and 5 dB worse than the model, and
+gives -45.1 dBc and -48.9 dBc with every block drawn (sign-off run), where
+the drawn tail bank's capacitance adds second harmonic (Design failures,
+"Tail line of OTA3 loaded by the drawn tail bank"). At 30 mV the transistors
+give -33.0 dBc at fast_cold and -35.9 dBc at slow_cold with every block
+drawn, against -41.1 dBc and -41.0 dBc on the model.
 
 | corner | model f0 (kHz) | 5 mV (dBc) | 10 mV (dBc) | 20 mV (dBc) | 30 mV (dBc) | 40 mV (dBc) | 50 mV (dBc) |
 |---|---|---|---|---|---|---|---|
@@ -319,12 +353,22 @@ give -38.6 dBc at fast_cold and -39.4 dBc at slow_cold, against -41.1 dBc and
 
 ## Area
 
-The drawn core `salquad_core` measures 236.8 um by 256.3 um, which is
-60,703 um2 from its layout (`salquad_core.area_um2` in the `salquad_core`
-run). It contains the four OTAs, OTA_O, the current follower, C1, C2 and
-their series resistors. The bias, the `vcm` generator with its 6 pF
-capacitor and the tail bank are not drawn, so no area is given for them or
-for the whole IP.
+Every block of the analog top is drawn, and the areas come from each
+configuration's `area_um2` figure (`signoff run signoff/NAME.toml`, the runs
+named under "Electrical characteristics"):
+
+| cell | contents | size (um) | area (um2) |
+|---|---|---|---|
+| `salquad_bias` | beta multiplier, start-up, cascode and `vcaso` lines, 6 pF on `pg` | 78.9 x 118.8 | 9,375.5 |
+| `salquad_vcm` | `vcm` generator with its 6 pF capacitor | 93.1 x 69.4 | 6,461.8 |
+| `salquad_dac` | tail bank, 2,336 fingers with dummies, and its switches | 314.2 x 477.0 | 149,867.7 |
+| `salquad_core` | four OTAs, OTA_O, the current follower, C1, C2 and their series resistors | 237.3 x 262.8 | 62,374 |
+| `salquad` | the analog top: the four blocks, their lines and the supply rails | 582.5 x 552.4 | 321,727 |
+
+The top's LEF abstract (`make lef`, `build/lef/salquad.lef`) has 19 pins on
+the macro's edge, and signoff's `lef` check accepts it.
+
+![The analog top](salquad.png)
 
 ![The drawn core](salquad_core.png)
 
@@ -333,7 +377,7 @@ kit's stock OpenROAD flow (`flow/ctrl_flow.sh`, the `ctrl_flow` bench, or
 `make flow`). The flow runs with both Liberty corners (slow and fast), the
 10 MHz control clock with 0.5 ns of uncertainty, 20 ns input and output
 delays, and a 5 % derate for on-chip variation. The routed block is not
-placed beside the drawn core, and no layout of the whole IP exists.
+placed beside the analog top; the analog top is a macro of its own.
 
 | figure | value |
 |---|---|
@@ -368,19 +412,19 @@ after each reset.
 6. Load the one of the two whose f0 is nearer 1 MHz, and store it.
 
 The search takes at most seven measurements. The `trim` bench runs it on the
-extracted core at each corner's process, supply and passives, then measures
+whole circuit, every block extracted, at each corner's process, supply and passives, then measures
 f0 at the chosen code at -40 C and 85 C. The error is the largest deviation
 from 1 MHz of the three values. The bench sets its own temperatures, so the
 two slow corners run the same search, as do the two fast ones.
 
 | process, supply, passives | code | f0 at 27 C (kHz) | f0 at -40 C (kHz) | f0 at 85 C (kHz) | error |
 |---|---|---|---|---|---|
-| tt, 1.2 V, typical | 19 | 989.4 | 983.1 | 982.6 | 1.74 % |
-| ss, 1.08 V, wcs | 28 | 1008.2 | 1002.6 | 996.7 | 0.82 % |
-| ff, 1.32 V, bcs | 13 | 987.2 | 978.3 | 985.3 | 2.17 % |
+| tt, 1.2 V, typical | 19 | 987.9 | 981.7 | 980.5 | 1.95 % |
+| ss, 1.08 V, wcs | 28 | 1007.4 | 1002.0 | 995.5 | 0.74 % |
+| ff, 1.32 V, bcs | 13 | 985.2 | 976.6 | 981.9 | 2.34 % |
 
 Codes 19 and 20 lie 3.5 % apart at tt, so quantisation alone leaves up to
-about 1.7 % there. The specification's limit after trim is 8 %, and 5 % in its
+about 1.7 % there (`trim` of the sign-off run). The specification's limit after trim is 8 %, and 5 % in its
 stretch row.
 
 The same search on the Verilog-A model is a record of `make trim-table`
@@ -478,15 +522,17 @@ bank, so its input pole keeps step with the core over the codes.
 
 | item | state | best figure so far |
 |---|---|---|
-| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (extracted core). The second harmonic comes mostly from the imbalance of OTA2's and OTA_O's pairs, which the offsets of many device groups leave, and three recorded changes of loads, pairs and bias sources did not clear it (Design failures, "Second harmonic under mismatch, by device group") | -38.8 dBc at slow_cold and -39.98 dBc at fast_cold, both sample 3 |
-| THD at 30 mV (stretch row) | missed at the cold corners | -38.58 dBc at fast_cold, -39.35 dBc at slow_cold |
-| supply power away from tt | the specification limits power at tt only, and no row judges the other corners | 281.6 uW (BS) at fast_hot, 96.6 uW at slow_cold (`power`, extracted core, logic included) |
+| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (extracted core, the bias, vcm generator and tail bank as schematics; not run again with the drawn bank, which moved the nominal THD at fast_cold from -55.7 dBc to -45.1 dBc, so more samples may miss now). The second harmonic comes mostly from the imbalance of OTA2's and OTA_O's pairs, which the offsets of many device groups leave, and three recorded changes of loads, pairs and bias sources did not clear it (Design failures, "Second harmonic under mismatch, by device group") | -38.8 dBc at slow_cold and -39.98 dBc at fast_cold, both sample 3 |
+| THD at 30 mV (stretch row) | missed at tt and the cold corners since the tail bank is drawn | -32.98 dBc at fast_cold, -35.94 dBc at slow_cold, -37.70 dBc at tt (`tone`, every block extracted) |
+| supply rejection at f0 (own row) | 6.7 dB short of 40 dB after three recorded attempts (Design failures, "Supply passed to the output by OTA_O's mirror"); the rest is spread over the core OTAs' own supply paths | 33.25 dB at fast_hot, 33.72 dB at tt (`psrr`, every block extracted) |
+| supply power away from tt | the specification limits power at tt only, and no row judges the other corners | 284.2 uW (BS) at fast_hot, 98.0 uW at slow_cold (`power`, every block extracted, logic included) |
 | control logic in the other benches | only `power` runs the synthesised logic, because it costs 4 to 5 minutes a corner, and every other bench sets the codes and enables through pin drivers | |
 
-The bias, the `vcm` generator and the tail bank are schematics only, with no
-layout, DRC, LVS or extraction, and carry estimated wire loads of 10 fF to
-30 fF. The drawn core passes the kit's DRC without its density and antenna
-rules, which the run does not apply. No script of the project's own measures
+Every drawn block and the analog top pass the kit's DRC without its density
+and antenna rules, which the runs do not apply. The extraction carries
+wiring capacitance and no wire resistance; the supply rails' resistance
+(about 16 ohm along the channel) is estimated in `layout/salquad.py` and not
+simulated. No script of the project's own measures
 the two kit rules that the specification names (LU.b and the spacing beside
 wide lines). The kit's DRC deck holds both, and the core passes it.
 
