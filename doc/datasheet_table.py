@@ -142,7 +142,7 @@ def status(row, items, notes):
     if row.get("stretch"):
         for note in notes:
             if note.startswith(f"stretch row {row['name']},"):
-                return note.split(",")[1].split()[0] + " (stretch)"
+                return note.split(",")[1].split()[0].rstrip(":") + " (stretch)"
         raise TableError(f"the report has no result of the stretch row {row['name']}")
     item = items.get(row["name"])
     if item is None:
@@ -171,7 +171,7 @@ def table_rows(folder, rows, corners, benches):
         label = LABELS.get(row["name"], row.get("about", row["name"])) + (" (own row)" if row["own"] else "")
         bench = row["figure"].split(".")[0]
         cells = [row["name"], label]
-        if state == "open":
+        if state == "open" and not by_row.get(row["name"]):
             cells += ["not run", "", "", "", limit(row), row.get("unit", ""), state, "not run"]
         else:
             found = by_row.get(row["name"])

@@ -114,3 +114,25 @@ def test_one_drawn_block(tmp_path):
     cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
     cells.write_text("* salquad_vcm, extracted by Magic\n.subckt salquad_vcm a b\n.ends salquad_vcm\n")
     assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == "extracted salquad_vcm"
+
+
+def test_stretch_note_with_colon(tmp_path):
+    case = copy_case(tmp_path)
+    report = case / "runs" / "filter" / "report.json"
+    report.write_text(report.read_text().replace(
+        "stretch row thd_30mv, missed on the schematic: -38.58 dBc",
+        "stretch row thd_30mv, missed: -38.58 dBc"))
+    assert rows(table(case, ["filter"], case / "runs"))["thd_30mv"][7] == "missed (stretch)"
+
+
+def test_pending_row_with_figures_keeps_them(tmp_path):
+    case = copy_case(tmp_path)
+    report = case / "runs" / "filter" / "report.json"
+    text = report.read_text()
+    start = text.index('{"name": "f0_untrimmed"')
+    end = text.index("}", start) + 1
+    report.write_text(text[:start] + '{"name": "f0_untrimmed", "status": "fail", "text": "missed", '
+                      '"pending": "listed with its best figure"}' + text[end:])
+    row = rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"]
+    assert row[1:5] == ["3 corners", "741.0", "954.5", "1223.5"]
+    assert row[7] == "open"

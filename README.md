@@ -38,7 +38,9 @@ That run took 5108 s and ended in `SIGNOFF FAIL` on two items: `psrr_f0`,
 which now stands in `signoff/pending`, and `model_f0` at fast_cold, whose
 bench did not finish in signoff's 30 minutes (Design failures, "Model bench
 stalled on a block run"). The `model` row below comes from `signoff sim
-signoff/salquad.toml model` after that fix, at the commit that holds it. The
+signoff/salquad.toml model` after that fix, at the commit that holds it,
+and `.ci/run` at that commit gave every figure of the table again, with
+`model_f0` met at every corner. The
 model row sets the Verilog-A model against the same netlist, and the control
 rows come from the RTL in Icarus, the routed block and, in the power bench,
 the synthesised netlist in the kit's standard cells as transistors. The
@@ -405,7 +407,7 @@ window at every corner (own row `ctrl_in_circuit`).
 | inp, inn | input | differential input, common mode vcm ± 50 mV from a driver referenced to `vcm` |
 | out | output | filter output about `vcm`, for a 2 pF next stage |
 | vcm | output | reference for the driver and the next stage, DC only |
-| f0_0 to f0_4 | input | f0 code, the tails are (code + 2) units, code 18 is the untrimmed 1 MHz code (954 kHz at tt) |
+| f0_0 to f0_4 | input | f0 code, the tails are (code + 2) units, code 18 is the untrimmed 1 MHz code (953 kHz at tt, every block extracted) |
 | q_0 to q_2 | input | Q code, OTA3's and OTA_A's tails are the f0 tail times (q + 1) / 4, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |
 
@@ -484,8 +486,14 @@ commit "Model bench: one helper drives the block runs' ac sources in
 turn"): the extracted bank brings
 2,448 devices and 3,400 wiring capacitors into every run, and the `power`
 bench, which also carries the control logic in transistors, takes about 23
-minutes a corner. `.ci/run` (make venv, make test, make signoff) therefore
-now takes well over 40 minutes. ngspice's KLU solver ran the
+minutes a corner. On a fresh clone with an empty HOME, `.ci/run` (make venv,
+make test, make signoff) took 4555 s on eight cores at the commit "Model
+bench: KLU for its transistor runs; supply rejection row listed with its best
+figure; README, datasheet, design-review and failure notes from the run with
+every block drawn": `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
+`psrr_f0` as its only open item and the figures of the results table, and
+the five other configurations in `SIGNOFF PASS`. That is over the 40 minutes
+that the project aimed at. ngspice's KLU solver ran the
 `ac` deck 1.6 times faster with the same figures, and is used only by the
 `model` bench so far.
 
