@@ -125,16 +125,10 @@ its own from the bias, and the bias's PMOS gate line `pg` is decoupled to
 `vdd` by 6 pF (Design failures, "Supply passed to the output by OTA_O's
 mirror").
 
-| corner | rejection at f0 (dB) | rejection at 10 kHz (dB) | offset of `out` (mV) |
-|---|---|---|---|
-| tt | 33.72 | 48.80 | -4.85 |
-| slow_cold | 34.33 | 49.94 | -3.71 |
-| slow_hot | 33.68 | 41.83 | -7.58 |
-| fast_cold | 33.34 | 55.13 | -2.65 |
-| fast_hot | 33.25 | 47.71 | -3.75 |
-
-(`psrr` in the sign-off run, every block drawn and extracted.) `psrr_10k` is
-met at every corner. `psrr_f0` misses 40 dB by about 6.7 dB after three
+In the sign-off run (`psrr`, every block drawn and extracted) the rejection
+is 33.25 dB to 34.33 dB at f0 and 41.83 dB to 55.13 dB at 10 kHz over the five
+corners; the datasheet's section "Supply rejection" gives each corner with
+its offset. `psrr_10k` is met at every corner. `psrr_f0` misses 40 dB by about 6.7 dB after three
 recorded attempts, and stands in `signoff/pending` with its worst figure: the
 rest is spread over the core OTAs' own supply paths, which with every core
 OTA's supply held quiet give 41.7 dB at tt on the schematic.
