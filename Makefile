@@ -3,8 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := salquad_core salquad_bias salquad_vcm salquad_dac
-LAYOUT := $(BLOCKS:%=build/gds/%.gds) build/gds/salquad.gds
+BLOCKS := salquad_core salquad_bias salquad_vcm
+BANKS := build/gds/salquad_bank.gds build/gds/salquad_dac_ref.gds
+LAYOUT := $(BLOCKS:%=build/gds/%.gds) $(BANKS) build/gds/salquad.gds
 LEF := build/lef/salquad.lef
 DAC := build/cells/salquad_dac.spice
 MODEL := build/model/model.osdi
@@ -24,8 +25,8 @@ $(VENV_STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-input -r requirements.txt
 	touch $@
 
-# pytest exits with 5 when it collects nothing, which must fail as well
-test: venv
+# pytest exits with 5 when it collects nothing, which must fail as well. the lef tests read the drawn top's abstract
+test: venv $(LEF)
 	@$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no test" >&2; fi; \
 	exit $$status
@@ -40,6 +41,12 @@ $(DAC): cells/salquad_dac.py
 # each block's script reads its cells' netlists, and the top reads the blocks' gds
 build/gds/%.gds: layout/%.py layout/pieces.py $(wildcard cells/*.spice) $(VENV_STAMP)
 	$(PYTHON) $<
+
+# the bank cells are leaves of their own configuration, and the core's drawing places them
+$(BANKS) &: layout/salquad_dac.py layout/pieces.py cells/salquad_dac.spice $(VENV_STAMP)
+	$(PYTHON) layout/salquad_dac.py
+
+build/gds/salquad_core.gds: layout/salquad_dac.py
 
 build/gds/salquad.gds: layout/salquad.py $(BLOCKS:%=build/gds/%.gds) $(VENV_STAMP)
 	$(PYTHON) layout/salquad.py

@@ -4,7 +4,7 @@ Salquad deadstart: the bias started from a dead loop with the supply already up
 .include include/pins.inc
 
 vsup vdd 0 {vdd}
-XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
+XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad
 
 * driver on vcm, 1 kohm each side
 ep dp 0 vcm 0 1

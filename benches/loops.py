@@ -27,7 +27,7 @@ DECK = """Salquad loops: phase margin of the output ota and the bias loop, by Ti
 vsup vdd 0 {{vdd}}
 
 * unchanged circuit
-XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
+XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad
 ep dp 0 vcm 0 1
 XRP dp inp 0 rppd w=2u l=7.3u
 en dn 0 vcm 0 1
@@ -37,7 +37,7 @@ iz 0 out dc 0 ac 0
 
 * split copy
 XSPL vdd 0 inps inns outs vcms f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8
-+ gate ng ngs salquad_split
++ pd gate ng ngs salquad_split
 eps dps 0 vcms 0 1
 XRPS dps inps 0 rppd w=2u l=7.3u
 ens dns 0 vcms 0 1
@@ -58,7 +58,7 @@ set failed = 0
 * operating point of ota_o
 op
 {operating_point}
-let otao_tail_v = v(xdut.to)
+let otao_tail_v = v(xdut.xc.to)
 let op_dev = vector(3)
 let op_dev[0] = abs(v(outs) - v(out))
 let op_dev[1] = abs(v(vcms) - v(vcm))

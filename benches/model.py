@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.responses import BenchError, CORE, PINS, TOP, core_lines, core_origin, split_instance, subckt_ports
+from benches.responses import (BenchError, CORE, PINS, TOP, core_lines, core_origin, dac_lines, split_instance,
+                               subckt_ports)
 from salquad import rawfile, thd
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,11 +101,11 @@ class Setting:
         lines = [f".include {PINS}"]
         if self.code is not None:
             lines.append(f".param code={self.code}")
-        lines += [
+        lines += dac_lines(self.netlist) + [
             "vsup vdd 0 {vdd}",
-            "XB vdd 0 ibd ibv vcasp vcasn vcaso salquad_bias",
+            "XB vdd 0 q_0 q_1 q_2 pd ibd ibq ibo ibv vcasp vcasn vcaso salquad_bias",
             "XV vdd 0 ibv vcm salquad_vcm",
-            "XD vdd 0 ibd f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb salquad_dac",
+            "XD vdd 0 ibd ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd t1 t2 t3 ta to cfb salquad_dac",
         ]
 
         # idle tails sink into vdd so that their mirrors stay in saturation
@@ -221,11 +222,10 @@ def core_nets():
 def cut_block(name, core):
     """One block of a flat extraction as a subcircuit, and the core nets that are its ports.
 
-    The extraction names a block's inner nets after its instance (x1_gn for gn of X1), and only the
-    block draws on its tail net, so a device belongs to the block when it touches either. A capacitor
-    from the block to a net outside it goes to vss, an ac ground."""
-    ports = port_map(name)
-    tail = next(net for net, (_, is_tail) in ports.items() if is_tail)
+    The extraction names a block's inner nets after its instance (x1_gn for gn of X1), so a device
+    belongs to the block when it touches one of them or a net that only the block's devices reach.
+    The tail is a port and the cut stops there, because the tail bank's switches sit on it too. A
+    capacitor from the block to a net outside it goes to vss, an ac ground."""
     prefix = name.lower() + "_"
     known = core_nets()
 
@@ -238,7 +238,7 @@ def cut_block(name, core):
         for fields in core:
             if fields[0][0] in "xX" and fields not in devices:
                 terminals = [field.lower() for field in fields[1:5]]
-                if any(net in inner for net in terminals) or tail in terminals:
+                if any(net in inner for net in terminals):
                     found.append(fields)
         if not found:
             break
@@ -589,7 +589,7 @@ def circuit_band_pass(setting, folder):
     lines += [
         ".param amp=0 fsig=1meg",
         "vsup vdd 0 {vdd}",
-        "XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad",
+        "XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad",
     ]
     lines += drive_lines()
     stem = setting.tag + "circuit_bp"

@@ -14,7 +14,7 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vdda vddip 0 pwl(0 0 {tramp} {vdd})
 XDUT vddip 0 inp inn out vcm
 + ctrl_f0_0 ctrl_f0_1 ctrl_f0_2 ctrl_f0_3 ctrl_f0_4 ctrl_q_0 ctrl_q_1 ctrl_q_2
-+ ctrl_en_a8 ctrl_en_lp8 ctrl_en_bp8 ctrl_en_bp16 ctrl_en_hp8
++ ctrl_en_a8 ctrl_en_lp8 ctrl_en_bp8 ctrl_en_bp16 ctrl_en_hp8 pd
 + salquad
 XCTRL clk rst_n load f0_code_0 f0_code_1 f0_code_2 f0_code_3 f0_code_4 q_code_0 q_code_1 q_code_2
 + mode_0 mode_1 mode_2
@@ -87,13 +87,27 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 * timestep too small at the mode edges, so this deck limits Gear to order 2.
 .options method=gear maxord=2
 
+* A 5 ns step ceiling over the last 1 us of the supply ramp, around the reset
+* and around each load, from the corners of these pulses, and 50 ns elsewhere.
+* The pulses sit 2.5 ns off the clock and data edges, because corners that
+* fell on those edges stopped the run on timestep too small. Without the
+* first one, slow_cold stopped the same way at the end of the ramp.
+.param tgrid=5n
+vgridr sgr sg0 pulse(0 1 {tramp - 997.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 100)
+vgrid0 sg0 sg1 pulse(0 1 {trst - 47.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 24)
+vgrid1 sg1 sg2 pulse(0 1 {tl1 - 247.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 47)
+vgrid2 sg2 sg3 pulse(0 1 {tl2 - 247.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 47)
+vgrid3 sg3 sg4 pulse(0 1 {tl3 - 247.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 47)
+vgrid4 sg4 sg5 pulse(0 1 {tl4 - 247.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 47)
+vgrid5 sg5 0 pulse(0 1 {tl5 - 247.5n} {tgrid} {tgrid} {tgrid} {3 * tgrid} 47)
+rgrid sgr 0 1meg
+
 .control
 save v(vddip) vdda#branch v(out) v(vcm)
 + v(ctrl_f0_0) v(ctrl_f0_1) v(ctrl_f0_2) v(ctrl_f0_3) v(ctrl_f0_4) v(ctrl_q_0) v(ctrl_q_1) v(ctrl_q_2)
 + v(ctrl_en_a8) v(ctrl_en_lp8) v(ctrl_en_bp8) v(ctrl_en_bp16) v(ctrl_en_hp8)
 
-* A 5 ns maximum step is used, because 10 ns and 20 ns runs stopped on timestep too small at the mode edges.
-tran 1n 80u 0 5n uic
+tran 1n 80u 0 50n uic
 
 let p = -v(vddip) * vdda#branch * 1e6
 let dev = abs(v(out) - v(vcm)) * 1e3

@@ -9,7 +9,7 @@ Salquad psrr: supply rejection of the band-pass response at the 1 MHz code and Q
 .csparam outmv={outmv}
 
 vsup vdd 0 dc {vdd} ac 0
-XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
+XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad
 
 * differential driver on vcm, 1 kohm each side
 ep dp 0 vcm 0 1
@@ -60,6 +60,19 @@ if $&outmv <> 0
     echo "Error: out sits at $&held_mv mV from vcm, not $&outmv mV"
     set failed = 1
   end
+
+  * ota_o's pmos mirror and cascodes with out held. The device vectors exist
+  * on the schematic only (--schematic), so they are read only for a shift.
+  let vsd_m3_mv = 1e3 * (v(vdd) - v(xdut.xc.xo.p3))
+  let vsd_m3c_mv = 1e3 * (v(xdut.xc.xo.p3) - v(xdut.xc.xo.d1))
+  let vsd_m4_mv = 1e3 * (v(vdd) - v(xdut.xc.xo.p4))
+  let vsd_m4c_mv = 1e3 * (v(xdut.xc.xo.p4) - v(out))
+  let margin_m3_mv = vsd_m3_mv - 1e3 * abs(@n.xdut.xc.xo.xm3.nsg13_lv_pmos[vdss])
+  let margin_m3c_mv = vsd_m3c_mv - 1e3 * abs(@n.xdut.xc.xo.xm3c.nsg13_lv_pmos[vdss])
+  let margin_m4_mv = vsd_m4_mv - 1e3 * abs(@n.xdut.xc.xo.xm4.nsg13_lv_pmos[vdss])
+  let margin_m4c_mv = vsd_m4c_mv - 1e3 * abs(@n.xdut.xc.xo.xm4c.nsg13_lv_pmos[vdss])
+  print vsd_m3_mv vsd_m3c_mv vsd_m4_mv vsd_m4c_mv
+  print margin_m3_mv margin_m3c_mv margin_m4_mv margin_m4c_mv
 end
 
 * band-pass gain at f0

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "cells" / "salquad_core.spice"
 TOP = ROOT / "cells" / "salquad.spice"
 PINS = ROOT / "benches" / "include" / "pins.inc"
+DAC = ROOT / "cells" / "salquad_dac.spice"
 
 # the netlist holds the core extracted flat, so block runs take the blocks from their schematics
 BLOCK_CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("salquad_ota", "salquad_ota_in", "salquad_ota_out")]
@@ -52,13 +53,22 @@ def header_lines(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}"]
 
 
-def support_lines(tail_used):
-    lines = [
+def dac_lines(netlist):
+    """The tail banks' schematic, unless the netlist already defines salquad_dac."""
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == "salquad_dac":
+            return []
+    return [f".include {DAC}"]
+
+
+def support_lines(tail_used, netlist):
+    lines = dac_lines(netlist) + [
         f".include {PINS}",
         "vsup vdd 0 {vdd}",
-        "XB vdd 0 ibd ibv vcasp vcasn vcaso salquad_bias",
+        "XB vdd 0 q_0 q_1 q_2 pd ibd ibq ibo ibv vcasp vcasn vcaso salquad_bias",
         "XV vdd 0 ibv vcm salquad_vcm",
-        "XD vdd 0 ibd f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb salquad_dac",
+        "XD vdd 0 ibd ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd t1 t2 t3 ta to cfb salquad_dac",
     ]
 
     # idle tails sink into vdd so that their mirrors stay in saturation
@@ -87,7 +97,7 @@ def block_deck(name, header, netlist):
 
     if name in BLOCKS and name != "gmo":
         instance, tail = block_instance(name, *BLOCK_CELLS)
-        lines += support_lines(tail)
+        lines += support_lines(tail, netlist)
         lines += [
             instance,
             "ei ir 0 vcm 0 1",
@@ -107,7 +117,7 @@ def block_deck(name, header, netlist):
             instance, tail = f"XT o 0 cap_cmim w={width} l={length}", None
         else:
             raise ValueError(f"unknown block {name!r}")
-        lines += support_lines(tail)
+        lines += support_lines(tail, netlist)
         lines += [
             instance,
             "eh oh 0 vcm 0 1",
@@ -189,7 +199,7 @@ def circuit_deck(mode, header, netlist):
         "",
         "vsup vdd 0 {vdd}",
         "XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 "
-        "en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad",
+        "en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad",
         "ep dp 0 vcm 0 1",
         "vp dp dps dc 0 ac 0.5",
         "XRP dps inp 0 rppd w=2u l=7.3u",

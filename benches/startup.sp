@@ -5,7 +5,7 @@ Salquad startup: bias settling after a fast and a slow supply ramp, band-pass at
 
 .param tramp=10u
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
-XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
+XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad
 
 * driver on vcm, 1 kohm each side
 ep dp 0 vcm 0 1

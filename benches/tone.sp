@@ -5,7 +5,7 @@ Salquad tone: distortion and gain at f0 from power-up, 1 MHz code
 
 .param amp=0.01 fsig=1meg tramp=2u
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 salquad
+XDUT vdd 0 inp inn out vcm f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 en_a8 en_lp8 en_bp8 en_bp16 en_hp8 pd salquad
 
 * differential tone on vcm, amp is the peak of inp - inn
 * uic starts the transient from the sin offset, so icm is given there as well as in dc
@@ -34,7 +34,7 @@ alterparam fsig = $&f0_hz
 reset
 save v(out) v(inp) v(inn)
 let tstop = 20e-6 + 16 / f0_hz
-let tstep = 0.004 / f0_hz
+let tstep = 0.008 / f0_hz
 tran $&tstep $&tstop 0 $&tstep uic
 write tone.raw v(out) v(inp) v(inn)
 .endc

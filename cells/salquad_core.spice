@@ -1,5 +1,9 @@
 * salquad_core: ota and current-follower biquad with its output stage
-.subckt salquad_core vdd vss inp inn out vcm t1 t2 t3 ta to cfb vcasp vcasn vcaso en_a8 en_lp8 en_bp8 en_bp16 en_hp8
+.subckt salquad_core vdd vss inp inn out vcm ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd vcasp vcasn vcaso
++ en_a8 en_lp8 en_bp8 en_bp16 en_hp8
+
+* tail banks, each drawn beside its own pair
+XD vdd vss ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd t1 t2 t3 ta to cfb salquad_dac
 
 * input ota, ii into x
 XA vdd vss inp inn ta x out en_a8 vcasp vcasn salquad_ota_in

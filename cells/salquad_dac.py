@@ -5,84 +5,95 @@ from pathlib import Path
 OUTPUT = Path(__file__).resolve().with_suffix(".spice")
 
 F0_BITS = 5
-Q_BITS = 3
-FIXED_UNITS = 2
-FINGERS_PER_UNIT = 4
-REFERENCE_FINGERS = 48
-OTA_O_FINGERS_PER_STEP = 26
-SWITCH = "w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u"
+FIXED_STRIPES = 2
+REFERENCE_STRIPES = 13
+Q_SCALE_STRIPES = 4 * REFERENCE_STRIPES
+OUTPUT_SCALE_STRIPES = 2
+STRIPE = 4.0
+
+# sized for the output ota's bank, the largest currents; the other banks share the cell
+SWITCH_WIDTHS = (0.5, 0.5, 1, 2, 4)
+FIXED_SWITCH_WIDTH = 0.5
 
 
-def finger_device(name, drain, fingers):
-    area = 0.145 * (fingers + 1)
-    perimeter = 0.58 * (fingers + 1) + 2
-    return (f"{name} {drain} ib vss vss sg13_lv_nmos w={fingers}u l=4u ng={fingers} "
+def stripes(name, drain, gate, count):
+    width = STRIPE * count
+    area = 0.29 * STRIPE * (count // 2 + 1)
+    perimeter = (2 * STRIPE + 0.58) * (count // 2 + 1)
+    return (f"{name} {drain} {gate} vss vss sg13_lv_nmos w={width:g}u l=4u ng={count} "
             f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
 
 
-def switch(name, drain, gate, source, width=0.5):
-    if width == 0.5:
-        return f"{name} {drain} {gate} {source} vss sg13_lv_nmos {SWITCH}"
-    return (f"{name} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l=0.13u ng=1 "
-            f"ad={0.29 * width:.3g}p as={0.29 * width:.3g}p pd={2 * width + 0.58:.3g}u "
-            f"ps={2 * width + 0.58:.3g}u")
+def mos(name, drain, gate, source, body, model, width, length=0.13):
+    area = 0.29 * width
+    perimeter = 2 * width + 0.58
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng=1 "
+            f"ad={area:.3g}p as={area:.3g}p pd={perimeter:.3g}u ps={perimeter:.3g}u")
 
 
-def f0_bank(prefix, tail, fingers_per_unit, switch_widths=None):
-    lines = [finger_device(f"{prefix}F", tail, FIXED_UNITS * fingers_per_unit)]
+def switch(name, drain, gate, source, width):
+    return mos(name, drain, gate, source, "vss", "sg13_lv_nmos", width)
+
+
+def bank():
+    lines = [".subckt salquad_bank vss line g0 g1 g2 g3 g4 on tail",
+             stripes("XMF", "df", "line", FIXED_STRIPES),
+             switch("XSF", "tail", "on", "df", FIXED_SWITCH_WIDTH)]
     for bit in range(F0_BITS):
-        drain = f"d{prefix[2:].lower()}{bit}"
-        width = switch_widths[bit] if switch_widths else 0.5
-        lines.append(finger_device(f"{prefix}{bit}", drain, fingers_per_unit << bit))
-        lines.append(switch(f"XS{prefix[2:]}{bit}", tail, f"f0_{bit}", drain, width))
-    return lines
+        lines += [stripes(f"XM{bit}", f"d{bit}", "line", 1 << bit),
+                  switch(f"XS{bit}", "tail", f"g{bit}", f"d{bit}", SWITCH_WIDTHS[bit])]
+    return lines + [".ends salquad_bank"]
 
 
-def product_bank(prefix, tail):
-    # one finger per quarter unit: (code + 2) x (q code + 1) fingers
-    name = prefix[2:]
-    lines = [finger_device(f"{prefix}F", tail, FIXED_UNITS)]
+def reference():
+    lines = [".subckt salquad_dac_ref vdd vss ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd g0 g1 g2 g3 g4 on",
+             "",
+             "* gate lines, each from a diode of the banks' stripe",
+             stripes("XMR", "ib", "ib", REFERENCE_STRIPES),
+             stripes("XMQ", "ibq", "ibq", Q_SCALE_STRIPES),
+             stripes("XMO", "ibo", "ibo", OUTPUT_SCALE_STRIPES),
+             "",
+             "* power-down holds every gate line at the source line",
+             switch("XHR", "ib", "pd", "vss", 1),
+             switch("XHQ", "ibq", "pd", "vss", 1),
+             switch("XHO", "ibo", "pd", "vss", 1),
+             mos("XIN", "on", "pd", "vss", "vss", "sg13_lv_nmos", 0.3),
+             mos("XIP", "on", "pd", "vdd", "vdd", "sg13_lv_pmos", 0.6),
+             "",
+             "* code bits opened by the power-down, g = f0 and not pd"]
     for bit in range(F0_BITS):
-        drain = f"d{name}{bit}"
-        lines.append(finger_device(f"{prefix}{bit}", drain, 1 << bit))
-        lines.append(switch(f"XS{name}{bit}", tail, f"f0_{bit}", drain))
-    for qbit in range(Q_BITS):
-        drain = f"d{name}fq{qbit}"
-        lines.append(finger_device(f"{prefix}FQ{qbit}", drain, FIXED_UNITS << qbit))
-        lines.append(switch(f"XS{name}FQ{qbit}", tail, f"q_{qbit}", drain))
-    for bit in range(F0_BITS):
-        for qbit in range(Q_BITS):
-            drain, inner = f"d{name}{bit}q{qbit}", f"e{name}{bit}q{qbit}"
-            lines.append(finger_device(f"{prefix}{bit}Q{qbit}", drain, 1 << (bit + qbit)))
-            lines.append(switch(f"XS{name}{bit}Q{qbit}", inner, f"q_{qbit}", drain))
-            lines.append(switch(f"XT{name}{bit}Q{qbit}", tail, f"f0_{bit}", inner))
-    return lines
+        lines += [mos(f"XNA{bit}", f"n{bit}", f"f0_{bit}", f"m{bit}", "vss", "sg13_lv_nmos", 0.3),
+                  mos(f"XNB{bit}", f"m{bit}", "on", "vss", "vss", "sg13_lv_nmos", 0.3),
+                  mos(f"XPA{bit}", f"n{bit}", f"f0_{bit}", "vdd", "vdd", "sg13_lv_pmos", 0.3),
+                  mos(f"XPB{bit}", f"n{bit}", "on", "vdd", "vdd", "sg13_lv_pmos", 0.3),
+                  mos(f"XNI{bit}", f"g{bit}", f"n{bit}", "vss", "vss", "sg13_lv_nmos", 0.3),
+                  mos(f"XPI{bit}", f"g{bit}", f"n{bit}", "vdd", "vdd", "sg13_lv_pmos", 0.6)]
+    return lines + [".ends salquad_dac_ref"]
+
+
+def joined():
+    codes = "g0 g1 g2 g3 g4 on"
+    return [".subckt salquad_dac vdd vss ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd t1 t2 t3 ta to cfb",
+            "XR vdd vss ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd g0 g1 g2 g3 g4 on salquad_dac_ref",
+            f"XK1 vss ib {codes} t1 salquad_bank",
+            f"XK2 vss ib {codes} t2 salquad_bank",
+            f"XK3 vss ibq {codes} t3 salquad_bank",
+            f"XKA vss ibq {codes} ta salquad_bank",
+            f"XKO vss ibo {codes} to salquad_bank",
+            "* the current follower's bias is two units a code step, two banks on ib",
+            f"XKF vss ib {codes} cfb salquad_bank",
+            f"XKG vss ib {codes} cfb salquad_bank",
+            ".ends salquad_dac"]
 
 
 def netlist():
     blocks = [
-        ["* generated by cells/salquad_dac.py: binary tail bank, (f0 code + 2) units,",
-         "* ota3 and the input ota scaled by (q code + 1) / 4",
-         ".subckt salquad_dac vdd vss ib f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2 t1 t2 t3 ta to cfb"],
-        ["* reference: 48 fingers of 1u/4u carry ib, four fingers are a unit",
-         finger_device("XMR", "ib", REFERENCE_FINGERS)],
-        ["* ota1 tail, 2 fixed units keep the core alive at code 0",
-         *f0_bank("XM1", "t1", FINGERS_PER_UNIT)],
-        ["* ota2 tail", *f0_bank("XM2", "t2", FINGERS_PER_UNIT)],
-        ["* ota3 tail, a finger for each quarter unit of every f0 and q product, so",
-         "* that it matches the ota1 and ota2 tails finger for finger with no",
-         "* mirror between them",
-         *product_bank("XM3", "t3")],
-        ["* input ota tail, a copy of ota3's bank: ii follows ota3's tail, so neither",
-         "* ota3 nor the current follower overloads at a low code or a high q",
-         *product_bank("XM5", "ta")],
-        ["* current-follower bias, an f0 bank too, so that its input pole and output",
-         "* conductance scale with the core and q does not move with the code",
-         *f0_bank("XM4", "cfb", 2 * FINGERS_PER_UNIT)],
-        ["* output ota tail, 26 fingers (6.5 units) a code step, so that gm_o follows",
-         "* gm_a and h does not move with the code; wider switches for the large bits",
-         *f0_bank("XMO", "to", OTA_O_FINGERS_PER_STEP, (0.5, 0.5, 1, 2, 4))],
-        [".ends salquad_dac"],
+        ["* generated by cells/salquad_dac.py: tail banks of (f0 code + 2) stripes of 4 um / 4 um,",
+         "* on ib for ota1, ota2 and the current follower, on ibq ((q code + 1) / 4 of a unit a stripe)",
+         "* for ota3 and the input ota, and on ibo (6.5 units a stripe) for the output ota"],
+        bank(),
+        reference(),
+        joined(),
     ]
     return "\n\n".join("\n".join(block) for block in blocks) + "\n"
 

@@ -46,7 +46,10 @@ LABELS = {
     "psrr_10k": "supply rejection at 10 kHz",
     "bias_start_us": "bias start from a dead loop, drawn bias run",
     "vcm_window": "vcm level, drawn vcm generator run",
-    "dac_step_error": "largest f0 step error, drawn tail bank run",
+    "dac_step_error": "largest f0 step error, drawn bank cells run",
+    "thd_margin": "THD, 10 mV peak at f0, margin row",
+    "pd_current": "supply current, power-down asserted",
+    "pd_start": "start from the power-down to 2 dB of the gain",
     "top_f0": "f0 at the 1 MHz code, drawn top run",
 }
 

@@ -209,3 +209,46 @@ published results. Only the review runs quoted in the plan were simulated.
      - In fourth order the supply paths of the two sections add.
      - Every path budgeted at -46 dB a section, the rejection rows held in fourth order.
      - ``psrr`` rows of the fourth-order configuration. Not built yet (fourth-order channel).
+
+Revision after the drawn macro
+------------------------------
+
+The plan's revision after the drawn macro (every tail bank moved into the
+core beside its own pair) was read by one reviewer who had the specification,
+the limits, the whole plan, the earlier findings and the project's published
+results and netlists. The reviewer ran single devices on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR26
+     - serious
+     - Devices of unlike geometry do not ratio on one gate line: against a 4 um / 4 um diode a 1 um / 4 um finger carries 0.51 to 0.87 of its share and one 26 um stripe 2.35 to 4.31 times its share, so OTA_O drawn as one stripe a step would take about three times its current, and sub-unit stripes in OTA3's products would make Q step between codes.
+     - Every device on every tail gate line, its diode included, is a 4 um / 4 um stripe. The reference diode has 13 stripes on one PMOS stripe of the bias, OTA3's and OTA_A's banks sit on ``ibq``, whose 52-stripe diode takes (q + 1) such PMOS stripes, and OTA_O's bank on ``ibo``, whose 2-stripe diode takes one, so a stripe there carries 6.5 units.
+     - ``dac_step_error`` at every corner with each tail's ratio to OTA1's printed (``signoff/salquad_dac.toml``), ``tuning_q_shift`` and ``q_mismatch`` in ``signoff/salquad.toml``. Results in the README.
+   * - DR27
+     - moderate
+     - Drawn as 4 um stripes the revision's banks come to about 1,272 devices for the top, about 1,850 s of CI, and two sections near 3,500 s.
+     - Banks of (code + 2) stripes on scaled lines, one bank cell placed seven times (the current follower takes two): 287 bank stripes and switches with dummies, under 500.
+     - Extracted device count of each block in the README, ``.ci/run`` wall time in the README.
+   * - DR28
+     - moderate
+     - A bank row longer than the core puts about 46 fF of wire on t3 before its drain nets, so a 50 fF limit fails.
+     - Each bank is one row beside its OTA, at most 100 fF on every tail net with every switch on, and the top at most 150,000 um2.
+     - Each tail net's extracted capacitance with its switched drain nets in the README, read from ``signoff extract``; own row ``thd_margin`` (``tone`` at the 1 MHz code, every corner) and ``thd_high_q`` (Q code 0).
+   * - DR29
+     - moderate
+     - A switch on the two fixed units does not power a section down: the Q legs, the reference diode and the fixed legs of the current follower and OTA_O keep OTA3 and OTA_A running while n1, n2 and X have no DC path.
+     - One pin ``pd`` opens every leg (the fixed legs by their own switch, every code bit through a gate with ``pd``), holds ``ib``, ``ibq`` and ``ibo`` at the source line, holds ``pg`` at ``vdd`` and the beta multiplier's ``ng`` at ``vss``, and keeps the start-up quiet, so the bias, its copies and the vcm generator stop.
+     - Own rows ``pd_current`` (supply current with ``pd`` asserted) and ``pd_start`` (band-pass gain back within 2 dB within 20 us of ``pd`` released, every corner).
+   * - DR30
+     - moderate
+     - A step-error row read from f0 measures the code's compression, 47.3 kHz a step at the low codes against 29.5 kHz at the top ones.
+     - The bank cells keep their own configuration, and the step error is read from the tail currents.
+     - ``dac_step_error`` on the bank cells at every corner (``signoff/salquad_dac.toml``).

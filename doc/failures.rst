@@ -594,3 +594,20 @@ whole in 45 s. KLU had given the same figures to five digits on the ``ac``
 deck at tt (f0 953.10 kHz, Q 0.97663) and to 0.04 dB on the ``tone`` deck at
 Q code 0 (-43.37 dBc against -43.33 dBc), so the model bench's transistor
 runs now use it; the other benches keep the default solver.
+
+Sign-off of the drawn macro past the CI aim
+-------------------------------------------
+
+The first sign-off run with every block drawn (``signoff run
+signoff/salquad.toml`` at the commit "Tail bank: OTA3's line and the drains
+switched onto it set apart, wire loads of the top's lines from its
+extraction; datasheet table tells fully extracted runs") took 5108 s on eight
+cores and ended in ``SIGNOFF FAIL`` on two items: ``psrr_f0``, which was then
+listed as out of reach (see "Supply passed to the output by OTA_O's mirror"),
+and ``model_f0`` at fast_cold, whose bench did not finish within signoff's
+30 minutes (see "Model bench stalled on a block run"). With both mended,
+``.ci/run`` on a clean clone took 4555 s. The drawn tail bank caused the
+length: its extraction brought 2,448 of the top's 3,111 devices and about
+3,400 wiring capacitors into every whole-circuit run, against about 820
+devices and 1190 s before it was drawn. The banks now stand in the core
+beside their pairs, as 4 um / 4 um stripes, one bank cell placed seven times.

@@ -259,3 +259,14 @@ def capacitor(cell, x, y, width, length):
     for i in range(columns):
         for j in range(rows):
             box(cell, VMIM, left + i * 1.26, bottom + j * 1.26, left + i * 1.26 + 0.42, bottom + j * 1.26 + 0.42)
+
+
+def via_grid(cell, layer, x0, y0, x1, y1, pitch, size=0.19, margin=0.06):
+    """Vias of one size on a grid inside a rectangle, kept margin inside its edges."""
+    columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
+    left = snap(x0 + (x1 - x0 - (columns - 1) * pitch) / 2)
+    bottom = snap(y0 + (y1 - y0 - (rows - 1) * pitch) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, layer, left + i * pitch, bottom + j * pitch, size / 2)

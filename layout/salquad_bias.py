@@ -15,14 +15,20 @@ RESISTOR_DROP = 1.5
 CAPACITOR_DROP = 3.5
 
 # rows as in the core, "XM2/0" and "XM2/1" being the two halves of xm2's fingers. xm1 sits between the
-# halves (one common centroid) with dummies at both ends, and every pmos on pg at l=4u stands in one row
-# between two dummies. xr1 is one straight strip between two dummy strips, with xc1 beside them
+# halves (one common centroid) with dummies at both ends. the pmos on pg at l=4u stand in two rows between
+# dummies, the loop's own devices in one and xm5 in the other, with the q and output scale stripes split
+# evenly around it. xr1 is one straight strip between two dummy strips, with xc1 beside them
 ROWS = {
     "salquad_bias_loop": [("n", "vss", [["*", "XM2/0", "XM1", "XM2/1", "*"], ["*", "XM12", "XM16", "*"],
                                         ["*", "XM2C", "XM11", "*"]])],
-    "salquad_bias_mirror": [("p", "vdd", [["*", "XMS1", "XM5", "XM13", "XM3", "XM4", "XM9", "XM6", "XM14", "*"],
-                                          ["*", "XM3C", "XM4C", "XM5C", "XM6C", "*"], ["XMS4", "XM8"]])],
-    "salquad_bias_start": [("n", "vss", [["XM10", "XM7", "XM15"], ["XMS5", "XMS3", "XMS2"]])],
+    "salquad_bias_mirror": [("p", "vdd", [["*", "XMS1", "XM13", "XM3", "XM4", "XM9", "XM6", "XM14", "*"],
+                                          ["*", "XM3C", "XM4C", "XM6C", "*"], ["XMS6", "XMS4", "XM8"],
+                                          ["XPP", "XPU"]])],
+    "salquad_bias_copies": [("p", "vdd", [["*", "XMQ2/0", "XMQ1/0", "XMQF", "XM5", "XMQ0", "XMO", "XMQ1/1",
+                                           "XMQ2/1", "*"],
+                                          ["*", "XMQ2C", "XMQ1C", "XMQFC", "XM5C", "XMQ0C", "XMOC", "*"]])],
+    "salquad_bias_start": [("n", "vss", [["XM10", "XM7", "XM15"], ["XMS5", "XMS7", "XMS3", "XMS2"],
+                                         ["XSQ0", "XSQ1", "XSQ2"], ["XPN", "XPG"]])],
 }
 
 # inner nets labelled for probes and initial conditions

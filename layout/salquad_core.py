@@ -2,8 +2,9 @@ import sys
 
 import gdstk
 
-from pieces import (CONT, FAST_PITCH, LABEL, METAL1, METAL2, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1,
-                    VIA1, VIA3, VIA4, Row, box, capacitor, read_schematic, resistor, route, square)
+from pieces import (FAST_PITCH, LABEL, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA3, VIA4, Row, box,
+                    capacitor, read_schematic, resistor, route, square, via_grid)
+from salquad_dac import PAD_HALF, PLATE_TOP, draw
 
 OUTPUT = ROOT / "build" / "gds" / "salquad_core.gds"
 SPINE_PITCH = 0.5
@@ -50,11 +51,17 @@ PLANS = {"salquad_ota": OTA, "salquad_ota_in": OTA_IN, "salquad_cf": CF, "salqua
 FAST = ["da", "db", "gn", "dcg", "ox", "zx", "out", "o1", "x", "sa", "nb", "sb", "sp", "pat", "pn", "snt", "inp", "inn", "z1"]
 FILTER_NODES = ["out", "n1", "n2", "x"]
 
-# bottom to top, with the capacitors last
-STACK = ["XO", "XA", "X1", "X2", "X3", "XF"]
-CELLS = ["salquad_core", "salquad_ota", "salquad_ota_in", "salquad_cf", "salquad_ota_out"]
+# bottom to top. each ota has its tail banks on its right, in a column with the gate lines and code lines
+# beside it. ota3 stands between ota1 and ota2, so its bank is the middle one of theirs, and the reference
+# sits beside the capacitors among the banks
+STACK = ["XO", "XA", "XF", "caps", "X1", "X3", "X2"]
+CELLS = ["salquad_core", "salquad_ota", "salquad_ota_in", "salquad_cf", "salquad_ota_out", "salquad_dac"]
+BANK_GAP = 1.0
+CHANNEL = 6.5
 
-def block(name, subcircuit):
+
+def block(name, subcircuit, tail):
+    """The block's row, its port tracks and the right end of its tail, which keeps a short track of its own."""
     cell = gdstk.Cell(name)
     row = Row(cell, subcircuit["elements"])
     plan = PLANS[name]
@@ -63,8 +70,10 @@ def block(name, subcircuit):
     missing = set(subcircuit["elements"]) ^ row.drawn
     if missing:
         raise SystemExit(f"{name}: the plan and the schematic differ in {', '.join(sorted(missing))}")
-    tracks = route(cell, row.pins, subcircuit["ports"], row.top + 1.0, fast=FAST)
-    return cell, {net: tracks[net] for net in subcircuit["ports"] if net in tracks}
+    ports = [net for net in subcircuit["ports"] if net != tail]
+    tracks = route(cell, row.pins, ports, row.top + 1.0, fast=FAST)
+    end = max(x for x, _, net in row.pins if net == tail)
+    return cell, {net: tracks[net] for net in subcircuit["ports"] if net in tracks}, end
 
 
 def capacitors(core):
@@ -109,6 +118,10 @@ def capacitors(core):
     return cell, {net: tracks[net] for net in ports}
 
 
+def wire(cell, x0, x1, y):
+    box(cell, METAL3, min(x0, x1) - 0.145, y - 0.1, max(x0, x1) + 0.145, y + 0.1)
+
+
 def main():
     subcircuits = read_schematic(CELLS)
     core = subcircuits["salquad_core"]
@@ -116,40 +129,142 @@ def main():
     top = gdstk.Cell("salquad_core")
     library.add(top)
 
+    # banks and reference, with their nets named as in the core
+    (dac,) = [element for element in core["elements"].values() if element["model"] == "salquad_dac"]
+    outer = dict(zip(subcircuits["salquad_dac"]["ports"], dac["nets"]))
+    parts = {name: (element["model"], [outer.get(net, net) for net in element["nets"]])
+             for name, element in subcircuits["salquad_dac"]["elements"].items()}
+    drawn = draw()
+    for cell, _, _ in drawn.values():
+        library.add(cell, *cell.dependencies(True))
+    bank_cell, bank_levels, middle = drawn["salquad_bank"]
+    ref_cell, ref_levels, ref_middle = drawn["salquad_dac_ref"]
+    bank_ports = subcircuits["salquad_bank"]["ports"]
+    (ref_nets,) = [nets for model, nets in parts.values() if model == "salquad_dac_ref"]
+    connect_ref = dict(zip(subcircuits["salquad_dac_ref"]["ports"], ref_nets))
+    tails = {nets[-1] for model, nets in parts.values() if model == "salquad_bank"}
+
     blocks = {}
-    for name in STACK:
-        model = core["elements"][name]["model"]
-        if model not in blocks:
-            blocks[model] = block(model, subcircuits[model])
-            library.add(blocks[model][0])
+    for name in STACK[:3] + STACK[4:]:
+        element = core["elements"][name]
+        if element["model"] not in blocks:
+            ports = subcircuits[element["model"]]["ports"]
+            tail = next(port for port, net in zip(ports, element["nets"]) if net in tails)
+            blocks[element["model"]] = block(element["model"], subcircuits[element["model"]], tail)
+            library.add(blocks[element["model"]][0])
     caps = capacitors(core)
     library.add(caps[0])
 
-    inner = sorted({net for element in core["elements"].values() for net in element["nets"]} - set(core["ports"]))
-    nets = FILTER_NODES + [net for net in core["ports"] + inner if net not in FILTER_NODES]
+    right = max(cell.bounding_box()[1][0] for cell, _, _ in blocks.values())
+    column = right + CHANNEL
+    channel = ["ib", "ibq", "ibo"] + [net for net in bank_ports if net not in ("vss", "line", "tail")]
+    bus = {net: column - 1.0 - 0.5 * i for i, net in enumerate(channel)}
+    line_x = column + middle
+
+    # spines for the ports and the nets between blocks
+    joined = {net for element in core["elements"].values() if element["model"] != "salquad_dac"
+              for net in element["nets"]} | set(core["ports"])
+    nets = FILTER_NODES + sorted(joined - tails - set(FILTER_NODES), key=lambda net: (net not in core["ports"], net))
+    nets = [net for net in nets if net in joined]
     spine, left = {}, -1.0
     for net in nets:
         spine[net] = left
         left -= FAST_PITCH if net in FILTER_NODES else SPINE_PITCH
-    reach = {}
-    y = 0.0
-    for name in STACK + ["caps"]:
+    reach, taps, pads = {}, {}, []
+
+    def to_spine(net, height, start):
+        box(top, METAL3, spine[net] - 0.145, height - 0.1, start, height + 0.1)
+        square(top, VIA3, spine[net], height, 0.095)
+        reach.setdefault(net, []).append(height)
+
+    def to_bus(net, height, start):
+        box(top, METAL3, bus[net] - 0.145, height - 0.1, start, height + 0.1)
+        square(top, VIA3, bus[net], height, 0.095)
+        taps.setdefault(net, []).append(height)
+
+    # a bank takes the height of its ota's tail, and a column still taken below lifts the ota
+    y, column_top = 0.0, -BANK_GAP
+    (_, bank_bottom), (_, bank_top) = bank_cell.bounding_box()
+    for name in STACK:
         if name == "caps":
             cell, tracks = caps
             connect = {net: net for net in tracks}
         else:
             element = core["elements"][name]
-            cell, tracks = blocks[element["model"]]
+            cell, tracks, end = blocks[element["model"]]
             connect = dict(zip(subcircuits[element["model"]]["ports"], element["nets"]))
-        bottom = cell.bounding_box()[0][1]
-        y -= bottom
+            tail_net = next(connect[port] for port in tracks if connect[port] in tails)
+            tail_track = next(track for port, track in tracks.items() if connect[port] == tail_net)
+            lift = bank_levels["tail"] - tail_track + cell.bounding_box()[0][1] - bank_bottom
+            y = max(y, column_top + BANK_GAP + lift)
+        y -= cell.bounding_box()[0][1]
         top.add(gdstk.Reference(cell, (0, y)))
         for port, track in tracks.items():
-            net, height = connect[port], y + track
-            box(top, METAL3, spine[net] - 0.145, height - 0.1, 0.2, height + 0.1)
-            square(top, VIA3, spine[net], height, 0.095)
-            reach.setdefault(net, []).append(height)
+            if connect[port] not in tails:
+                to_spine(connect[port], y + track, 0.2)
+
+        if name == "caps":
+            # reference above the capacitors' tracks
+            (_, ref_bottom), (_, ref_top) = ref_cell.bounding_box()
+            ref_y = max(y + max(tracks.values()) + 1.0 - min(ref_levels.values()), column_top + BANK_GAP - ref_bottom)
+            ref_x = line_x - ref_middle
+            top.add(gdstk.Reference(ref_cell, (ref_x, ref_y)))
+
+            # its vss meets the source line through its pads alone
+            for port, level in ref_levels.items():
+                net = connect_ref[port]
+                if net == "vss":
+                    continue
+                if net in spine:
+                    to_spine(net, ref_y + level, ref_x + 0.2)
+                    if net in bus:
+                        square(top, VIA3, bus[net], ref_y + level, 0.095)
+                        taps.setdefault(net, []).append(ref_y + level)
+                elif net in bus:
+                    to_bus(net, ref_y + level, ref_x + 0.2)
+            pads += [ref_y + ref_bottom, ref_y + ref_top]
+
+            # the source line meets vss here, and only here
+            join = ref_y + ref_top + 2.0
+            if join + 0.6 > y + cell.bounding_box()[1][1]:
+                raise SystemExit("salquad_core: the reference's wires leave the capacitors' height")
+            box(top, METAL5, line_x - 1.0, join - 0.6, line_x + 1.0, join + 0.6)
+            for dx in (-0.42, 0.42):
+                square(top, TOPVIA1, line_x + dx, join, 0.21)
+            for layer, via in ((METAL4, VIA4), (METAL3, VIA3)):
+                box(top, layer, line_x - 1.0, join - 0.6, line_x + 1.0, join + 0.6)
+                via_grid(top, via, line_x - 1.0, join - 0.6, line_x + 1.0, join + 0.6, 0.5)
+            box(top, METAL3, spine["vss"] - 0.3, join - 0.3, line_x, join + 0.3)
+            square(top, VIA3, spine["vss"], join, 0.095)
+            reach["vss"].append(join)
+            column_top = join + 0.6
+        else:
+            # banks beside the ota
+            tail_y = y + tail_track
+            wire(top, end, column, tail_y)
+            bank_y = tail_y - bank_levels["tail"]
+            banks = [nets for model, nets in parts.values() if model == "salquad_bank" and nets[-1] == tail_net]
+            for i, bank_nets in enumerate(banks):
+                top.add(gdstk.Reference(bank_cell, (column, bank_y)))
+                for port, net in zip(bank_ports, bank_nets):
+                    level = bank_y + bank_levels.get(port, 0)
+                    if port == "tail" and i:
+                        # a second bank's tail drops onto the first one's at the column's edge
+                        jog = column + 0.35
+                        box(top, METAL4, jog - 0.1, tail_y - 0.145, jog + 0.1, level + 0.145)
+                        square(top, VIA3, jog, tail_y, 0.095)
+                        square(top, VIA3, jog, level, 0.095)
+                    elif port not in ("tail", "vss"):
+                        to_bus(net, level, column + 0.2)
+                pads += [bank_y - 0.98, bank_y + PLATE_TOP]
+                column_top = bank_y + bank_top
+                bank_y += bank_top - bank_bottom + BANK_GAP
         y += cell.bounding_box()[1][1] + BLOCK_GAP
+
+    # channel lines and the source line
+    for net, heights in taps.items():
+        box(top, METAL4, bus[net] - 0.1, min(heights) - 0.145, bus[net] + 0.1, max(heights) + 0.145)
+    box(top, TOPMETAL1, line_x - PAD_HALF, min(pads), line_x + PAD_HALF, max(pads))
 
     for net, heights in reach.items():
         low = min(heights) - 0.145
@@ -162,7 +277,8 @@ def main():
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)
-    print(f"{OUTPUT.relative_to(ROOT)}: {len(top.references)} blocks")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{OUTPUT.relative_to(ROOT)}: {len(top.references)} blocks, {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
 
 if __name__ == "__main__":

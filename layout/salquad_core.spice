@@ -3,4 +3,5 @@
 .include ../cells/salquad_ota_in.spice
 .include ../cells/salquad_cf.spice
 .include ../cells/salquad_ota_out.spice
+.include ../cells/salquad_dac.spice
 .include ../cells/salquad_core.spice

@@ -18,14 +18,16 @@ F0_CODE = 18
 Q_CODE = 3
 F0_BITS = 5
 
-# dac units: every bank finger is 1u/4u on the ib line, four fingers a unit
-REF_FINGERS = 48
-FINGERS_PER_UNIT = 4
-UNIT = IB_REF * FINGERS_PER_UNIT / REF_FINGERS
+# tail units: every bank stripe and every diode stripe is 4u/4u, one stripe a unit on ib
+REF_STRIPES = 13
+UNIT = IB_REF / REF_STRIPES
 UNIT_WIDTH_UM = 4.0
 FIXED_UNITS = 2
 CORE_UNITS = F0_CODE + FIXED_UNITS
+Q_SCALE = (Q_CODE + 1) / 4
+Q_SCALE_STRIPES = 52
 OTA_O_UNITS_PER_STEP = 6.5
+OTA_O_SCALE_STRIPES = 2
 OTA_O_UNITS = OTA_O_UNITS_PER_STEP * CORE_UNITS
 
 # branch currents
@@ -170,13 +172,12 @@ def find_device(cells, cell, name):
 
 # devices
 
-def bank_rows(block, line_unit, prefix, code=F0_CODE):
-    density = UNIT / UNIT_WIDTH_UM
-    rows = [Row(block, "salquad_dac", f"{prefix}F", FIXED_UNITS * line_unit, density=density)]
+def bank_rows(block, line_unit, code=F0_CODE):
+    density = line_unit / UNIT_WIDTH_UM
+    rows = [Row(block, "salquad_bank", "XMF", FIXED_UNITS * line_unit, density=density)]
     for bit in range(F0_BITS):
         if code >> bit & 1:
-            rows.append(Row(block, "salquad_dac", f"{prefix}{bit}", 2 ** bit * line_unit,
-                            density=density))
+            rows.append(Row(block, "salquad_bank", f"XM{bit}", 2 ** bit * line_unit, density=density))
     return rows
 
 
@@ -210,12 +211,12 @@ def device_rows():
         Row("bias", "salquad_bias", "XM3", IB_REF, GM_ID_LOAD, spread=True),
         Row("bias", "salquad_bias", "XM4", IB_REF, GM_ID_LOAD, spread=True),
         Row("vcm", "salquad_vcm", "XM1", VCM_CURRENT, GM_ID_PAIR),
-        Row("dac", "salquad_dac", "XMR", IB_REF, density=unit_density),
-        *bank_rows("ota1 tail", UNIT, "XM1"),
-        *bank_rows("ota3 tail", UNIT / FINGERS_PER_UNIT, "XM3"),
-        *bank_rows("cf bias", UNIT, "XM4"),
-        *bank_rows("ota_a tail", UNIT / FINGERS_PER_UNIT, "XM5"),
-        *bank_rows("ota_o tail", OTA_O_UNITS_PER_STEP * UNIT, "XMO"),
+        Row("tails", "salquad_dac_ref", "XMR", IB_REF, density=unit_density),
+        Row("tails", "salquad_dac_ref", "XMQ", (Q_CODE + 1) * IB_REF, density=Q_SCALE * unit_density),
+        Row("tails", "salquad_dac_ref", "XMO", IB_REF, density=OTA_O_UNITS_PER_STEP * unit_density),
+        *bank_rows("ota1 tail", UNIT),
+        *bank_rows("ota3 tail", Q_SCALE * UNIT),
+        *bank_rows("ota_o tail", OTA_O_UNITS_PER_STEP * UNIT),
         *ota_rows("ota1", "salquad_ota", CORE_SIDE),
         *ota_rows("ota3", "salquad_ota", OTA3_SIDE, full=False),
         *ota_rows("ota_a", "salquad_ota_in", OTA_A_SIDE, full=False),

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.loops import SplitError, split_bias, split_core
+from benches.loops import TOP, SplitError, split_bias, split_core, split_top
 
 EXTRACTED = """* salquad_core, extracted by Magic
 .subckt salquad_core vdd vss inp inn out vcm t1 t2 t3 ta to cfb vcasp vcasn en_a8 en_lp8 en_bp8 en_bp16
@@ -57,6 +57,23 @@ def test_schematic_output_ota_is_copied():
     assert core["XO"][1:] == ["vdd", "vss", "vcm", "out", "to", "gate", "ota_out_split"]
     assert core["X2"][-1] == "salquad_ota"
     assert paths == ["xo.xm2.nsg13_lv_nmos"]
+
+
+def test_bank_switch_on_the_tail_stays():
+    text = EXTRACTED.replace("C0 out vss 12f", "X5 to xd_g0 xd_d0 vss sg13_lv_nmos w=0.5u l=0.13u\nC0 out vss 12f")
+    lines, paths = split_core(text)
+    devices = device_lines(lines, "core_split")
+    assert devices["X5"][1:5] == ["to", "xd_g0", "xd_d0", "vss"]
+    assert paths == ["x0.nsg13_lv_nmos", "x2.nsg13_lv_nmos"]
+
+
+def test_top_copy_keeps_the_power_down_pin():
+    lines = split_top(TOP.read_text())
+    ports = lines[0].split()
+    assert ports[:2] == [".subckt", "salquad_split"]
+    assert ports[-4:] == ["pd", "gate", "ng", "ngs"]
+    core = next(line.split() for line in lines if line.split()[0] == "XC")
+    assert core[-1] == "core_split" and core[-2] == "gate"
 
 
 @pytest.mark.parametrize("text, reason", [

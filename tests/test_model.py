@@ -36,6 +36,18 @@ def test_block_capacitor_to_another_block_goes_to_vss():
     assert fields_of(block, "C4") == ["C4", "n1", "x1_da", "5f"]
 
 
+def test_block_cut_stops_at_the_tail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    bank = ("X7 t1 xd_g0 net_9_1 vss sg13_lv_nmos w=0.5u l=0.13u\n"
+            "X8 net_9_1 ib vss vss sg13_lv_nmos w=4u l=4u\n"
+            "C6 net_9_1 vss 3f\n")
+    netlist.write_text(CORE.read_text().replace(".ends salquad_core", bank + ".ends salquad_core"))
+    block, nets, count = cut_block("X1", extracted_core(netlist))
+    names = [line.split()[0] for line in block[1:-1]]
+    assert names == ["X0", "X1", "X2", "X3", "X6", "C0", "C1", "C4", "C5"]
+    assert nets == ["n1", "n2", "t1", "vcasp", "vcm", "vdd", "vss"]
+
+
 def test_block_without_devices_fails():
     with pytest.raises(BenchError):
         cut_block("X2", extracted_core(CORE))

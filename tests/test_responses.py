@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.responses import (BenchError, block_instance, block_value, check_log, compare, predict,
-                                read_vectors)
+                                read_vectors, support_lines)
 
 PREDICTED = {"f0": 1.0e6, "q": 1.0, "h": 1.0}
 
@@ -159,3 +159,22 @@ def test_block_with_unknown_port_raises(tmp_path):
     netlist.write_text(".subckt salquad_ota vdd vss inp inn tail o1 ox en8 en16 vcasp vbad\n.ends\n")
     with pytest.raises(BenchError):
         block_instance("gm1", netlist)
+
+
+def test_support_feeds_the_tails_from_the_bank(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt salquad_dac vdd vss ib ibq ibo f0_0 f0_1 f0_2 f0_3 f0_4 pd t1 t2 t3 ta to cfb\n.ends\n")
+    lines = support_lines("t3", netlist)
+    bias = next(line.split() for line in lines if line.startswith("XB "))
+    bank = next(line.split() for line in lines if line.startswith("XD "))
+    assert bias[-1] == "salquad_bias" and bias[6:11] == ["pd", "ibd", "ibq", "ibo", "ibv"]
+    assert bank[-1] == "salquad_dac" and bank[3:6] == ["ibd", "ibq", "ibo"] and bank[11] == "pd"
+    idle = sorted(line.split()[2] for line in lines if line.startswith("vidle_"))
+    assert idle == ["cfb", "t1", "t2", "ta", "to"]
+    assert not any("salquad_dac.spice" in line for line in lines)
+
+
+def test_support_includes_the_bank_for_an_extracted_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* salquad_core, extracted by Magic\n.subckt salquad_core vdd vss\n.ends\n")
+    assert support_lines(None, netlist)[0].endswith("cells/salquad_dac.spice")

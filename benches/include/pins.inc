@@ -2,7 +2,7 @@
 * each driver's input is a logic level that follows the bench supply, as the
 * output of control logic on the same rail would during a supply ramp
 
-.param code=18 qcode=3 ena8=0 enlp8=0 enbp8=1 enbp16=0 enhp8=0
+.param code=18 qcode=3 ena8=0 enlp8=0 enbp8=1 enbp16=0 enhp8=0 pdown=0
 .func bit(n, k) {floor(n / 2**k) - 2 * floor(n / 2**(k + 1))}
 
 .subckt pin_driver a y vdd vss
@@ -25,6 +25,7 @@ eplp plp 0 vdd 0 {enlp8}
 epbp pbp 0 vdd 0 {enbp8}
 epb16 pb16 0 vdd 0 {enbp16}
 ephp php 0 vdd 0 {enhp8}
+eppd ppd 0 vdd 0 {pdown}
 XDF0 pf0 f0_0 vdd 0 pin_driver
 XDF1 pf1 f0_1 vdd 0 pin_driver
 XDF2 pf2 f0_2 vdd 0 pin_driver
@@ -38,3 +39,4 @@ XDLP plp en_lp8 vdd 0 pin_driver
 XDBP pbp en_bp8 vdd 0 pin_driver
 XDB16 pb16 en_bp16 vdd 0 pin_driver
 XDHP php en_hp8 vdd 0 pin_driver
+XDPD ppd pd vdd 0 pin_driver
