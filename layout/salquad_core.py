@@ -8,6 +8,8 @@ from salquad_dac import PAD_HALF, PLATE_TOP, draw
 
 OUTPUT = ROOT / "build" / "gds" / "salquad_core.gds"
 SPINE_PITCH = 0.5
+SUPPLIES = ["vdd", "vss"]
+SUPPLY_WIDTH = 4.0
 BLOCK_GAP = 2.0
 
 # rows: (well, tap net, groups); "*" is a dummy finger, "*NAME" a dummy shaped like NAME and "A|B" an
@@ -58,6 +60,7 @@ STACK = ["XO", "XA", "XF", "caps", "X1", "X3", "X2"]
 CELLS = ["salquad_core", "salquad_ota", "salquad_ota_in", "salquad_cf", "salquad_ota_out", "salquad_dac"]
 BANK_GAP = 1.0
 CHANNEL = 6.5
+LEAVE = 40.0
 
 
 def block(name, subcircuit, tail):
@@ -122,6 +125,12 @@ def wire(cell, x0, x1, y):
     box(cell, METAL3, min(x0, x1) - 0.145, y - 0.1, max(x0, x1) + 0.145, y + 0.1)
 
 
+def climb(cell, x, y0, y1):
+    box(cell, METAL4, x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
+    square(cell, VIA3, x, y0, 0.095)
+    square(cell, VIA3, x, y1, 0.095)
+
+
 def main():
     subcircuits = read_schematic(CELLS)
     core = subcircuits["salquad_core"]
@@ -166,15 +175,17 @@ def main():
               for net in element["nets"]} | set(core["ports"])
     nets = FILTER_NODES + sorted(joined - tails - set(FILTER_NODES), key=lambda net: (net not in core["ports"], net))
     nets = [net for net in nets if net in joined]
-    spine, left = {}, -1.0
+    spine, half, left = {}, {}, -1.0
     for net in nets:
-        spine[net] = left
-        left -= FAST_PITCH if net in FILTER_NODES else SPINE_PITCH
+        half[net] = SUPPLY_WIDTH / 2 if net in SUPPLIES else 0.1
+        spine[net] = left - half[net] + 0.1
+        left = spine[net] - half[net] + 0.1 - (FAST_PITCH if net in FILTER_NODES else SPINE_PITCH)
     reach, taps, pads = {}, {}, []
 
-    def to_spine(net, height, start):
-        box(top, METAL3, spine[net] - 0.145, height - 0.1, start, height + 0.1)
-        square(top, VIA3, spine[net], height, 0.095)
+    def to_spine(net, height, start, width=0.2):
+        box(top, METAL3, spine[net] - half[net] - 0.045, height - width / 2, start, height + width / 2)
+        via_grid(top, VIA3, spine[net] - half[net], height - width / 2, spine[net] + half[net], height + width / 2,
+                 0.5, margin=0.055)
         reach.setdefault(net, []).append(height)
 
     def to_bus(net, height, start):
@@ -234,13 +245,19 @@ def main():
             for layer, via in ((METAL4, VIA4), (METAL3, VIA3)):
                 box(top, layer, line_x - 1.0, join - 0.6, line_x + 1.0, join + 0.6)
                 via_grid(top, via, line_x - 1.0, join - 0.6, line_x + 1.0, join + 0.6, 0.5)
-            box(top, METAL3, spine["vss"] - 0.3, join - 0.3, line_x, join + 0.3)
-            square(top, VIA3, spine["vss"], join, 0.095)
-            reach["vss"].append(join)
+            to_spine("vss", join, line_x, 0.6)
             column_top = join + 0.6
         else:
-            # banks beside the ota
+            # banks beside the ota. a tail pin far from the row's end leaves the row upward at once and comes
+            # back down past its end, so that the tail does not run beside the row's own tracks
             tail_y = y + tail_track
+            row_end = cell.bounding_box()[1][0]
+            if row_end - end > LEAVE and name != STACK[-1]:
+                gap = y + cell.bounding_box()[1][1] + BLOCK_GAP / 2
+                climb(top, end, tail_y, gap)
+                wire(top, end, row_end + 1.0, gap)
+                climb(top, row_end + 1.0, gap, tail_y)
+                end = row_end + 1.0
             wire(top, end, column, tail_y)
             bank_y = tail_y - bank_levels["tail"]
             banks = [nets for model, nets in parts.values() if model == "salquad_bank" and nets[-1] == tail_net]
@@ -268,7 +285,7 @@ def main():
 
     for net, heights in reach.items():
         low = min(heights) - 0.145
-        box(top, METAL4, spine[net] - 0.1, low, spine[net] + 0.1, max(max(heights) + 0.145, low + 0.8))
+        box(top, METAL4, spine[net] - half[net], low, spine[net] + half[net], max(max(heights) + 0.145, low + 0.8))
         if net in core["ports"]:
             top.add(gdstk.Label(net, (spine[net], max(heights)), layer=METAL4[0], texttype=LABEL))
     missing = set(core["ports"]) - set(reach)

@@ -11,8 +11,10 @@ OUTPUT = ROOT / "build" / "gds"
 # a bank is one row of 4 um / 4 um stripes under one poly gate line. bit 0's stripe stands alone at the row
 # centre, and every other stripe shares its drain column with a stripe of its own bit. the pairs are mirrored
 # about the centre, so bits 2 to 4 keep the centre as their centroid, while the fixed leg and bit 1, one pair
-# each, face each other beside it. a dummy stripe closes each row end. the switches stand at the left end,
-# where the tail leaves, and each drain net runs on a track of its own to its own switch. the reference draws
+# each, face each other beside it. a dummy stripe closes each row end. the switches stand in a short row over
+# the row centre, above the tracks, in fingers of 1 um at most. the fixed leg, bit 0 and bit 1 each have one
+# drain column, which rises straight into its switch, and the other drains run on tracks that span only their
+# own stripes, so that the tail is the one track that runs to the bank's left end. the reference draws
 # its diode stripes the same way in two rows, the upper one turned about the common centre: a device with an
 # odd count takes a single stripe at a row centre, one with an odd number of pairs a pair centred there.
 #
