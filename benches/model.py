@@ -224,10 +224,13 @@ def cut_block(name, core):
 
     The extraction names a block's inner nets after its instance (x1_gn for gn of X1), so a device
     belongs to the block when it touches one of them or a net that only the block's devices reach.
-    The tail is a port and the cut stops there, because the tail bank's switches sit on it too. A
-    capacitor from the block to a net outside it goes to vss, an ac ground."""
+    The tail is a port and the cut stops there, because the tail bank's switches sit on it too: a
+    device on the tail belongs to the block unless it reaches a net that is neither the block's nor
+    the core's (a bank's own drain or gate). A capacitor from the block to a net outside it goes to
+    vss, an ac ground."""
     prefix = name.lower() + "_"
     known = core_nets()
+    tail = next(net for net, (_, is_tail) in port_map(name).items() if is_tail)
 
     # nets that the extraction left unnamed belong to the block whose devices reach them
     inner = {net.lower() for fields in core for net in fields[1:5 if fields[0][0] in "xX" else 3]
@@ -238,7 +241,8 @@ def cut_block(name, core):
         for fields in core:
             if fields[0][0] in "xX" and fields not in devices:
                 terminals = [field.lower() for field in fields[1:5]]
-                if any(net in inner for net in terminals):
+                if any(net in inner for net in terminals) or (
+                        tail in terminals and all(net in inner or net in known for net in terminals)):
                     found.append(fields)
         if not found:
             break

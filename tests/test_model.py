@@ -48,6 +48,17 @@ def test_block_cut_stops_at_the_tail(tmp_path):
     assert nets == ["n1", "n2", "t1", "vcasp", "vcm", "vdd", "vss"]
 
 
+def test_block_keeps_its_device_on_the_tail_and_supplies(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    extra = ("X7 t1 xd_g0 net_9_1 vss sg13_lv_nmos w=0.5u l=0.13u\n"
+             "X9 t1 t1 vdd vdd sg13_lv_pmos w=2.4u l=1u\n")
+    netlist.write_text(CORE.read_text().replace(".ends salquad_core", extra + ".ends salquad_core"))
+    block, _, _ = cut_block("X1", extracted_core(netlist))
+    names = [line.split()[0] for line in block[1:-1]]
+    assert "X9" in names
+    assert "X7" not in names
+
+
 def test_block_without_devices_fails():
     with pytest.raises(BenchError):
         cut_block("X2", extracted_core(CORE))
