@@ -61,18 +61,9 @@ if $&outmv <> 0
     set failed = 1
   end
 
-  * ota_o's pmos mirror and cascodes with out held. The device vectors exist
-  * on the schematic only (--schematic), so they are read only for a shift.
-  let vsd_m3_mv = 1e3 * (v(vdd) - v(xdut.xc.xo.p3))
-  let vsd_m3c_mv = 1e3 * (v(xdut.xc.xo.p3) - v(xdut.xc.xo.d1))
-  let vsd_m4_mv = 1e3 * (v(vdd) - v(xdut.xc.xo.p4))
-  let vsd_m4c_mv = 1e3 * (v(xdut.xc.xo.p4) - v(out))
-  let margin_m3_mv = vsd_m3_mv - 1e3 * abs(@n.xdut.xc.xo.xm3.nsg13_lv_pmos[vdss])
-  let margin_m3c_mv = vsd_m3c_mv - 1e3 * abs(@n.xdut.xc.xo.xm3c.nsg13_lv_pmos[vdss])
-  let margin_m4_mv = vsd_m4_mv - 1e3 * abs(@n.xdut.xc.xo.xm4.nsg13_lv_pmos[vdss])
-  let margin_m4c_mv = vsd_m4c_mv - 1e3 * abs(@n.xdut.xc.xo.xm4c.nsg13_lv_pmos[vdss])
-  print vsd_m3_mv vsd_m3c_mv vsd_m4_mv vsd_m4c_mv
-  print margin_m3_mv margin_m3c_mv margin_m4_mv margin_m4c_mv
+  * ota_o's mirror and cascode nodes with out held, for the post script; the
+  * extraction names them xo_p3 where the schematic has xo.p3
+  write held.raw all
 end
 
 * band-pass gain at f0
