@@ -611,3 +611,62 @@ length: its extraction brought 2,448 of the top's 3,111 devices and about
 3,400 wiring capacitors into every whole-circuit run, against about 820
 devices and 1190 s before it was drawn. The banks now stand in the core
 beside their pairs, as 4 um / 4 um stripes, one bank cell placed seven times.
+
+Output OTA's line at 6 units a stripe
+-------------------------------------
+
+The first cut of the stripe banks fed the 2-stripe diode of ``ibo`` from one
+PMOS stripe of the bias while the reference diode of ``ib`` had 12 stripes,
+so an ``ibo`` stripe carried 6 units where OTA_O needs 6.5 a code step. Gm_o
+fell by 8 %, H rose by 0.7 dB, and the larger swing at ``out`` cost THD in
+OTA_O: at fast_cold on the schematic (``tone``, 10 mV) -52.8 dBc against
+-54.7 dBc with the exact 6.5 units (a 24-stripe diode on 13 PMOS stripes,
+tried only in that run because it draws 26 uA), and at 30 mV -33.4 dBc
+against -36.0 dBc. The reference diode now has 13 stripes, so one PMOS
+stripe on two ``ibo`` stripes gives exactly 6.5 units, and the bias resistor
+is shortened to 0.93 of its length to keep the unit current. The ``ibq``
+diode grew to 52 stripes with it. A 2 pF capacitor from ``ibo`` to the source
+line, tried on the schematic at fast_cold, changed THD by 0.06 dB and was left
+out.
+
+Model bench cut lost the blocks' own devices on the tail
+--------------------------------------------------------
+
+With the banks inside the core, the ``model`` bench cut each block out of
+the extracted core without following its tail net, so that the bank
+switches on that net stayed out. The current follower then lost its bias
+diode, whose two terminals are its bias line and ``vdd``, and OTA_O the
+device whose gate and drain are on ``out``: the block runs gave a follower
+phase lead at 1 MHz and Gm_o of 0.05 uS, and ``model_f0`` gave no value
+(``model``, tt, extracted). A device on the tail now belongs to the block
+unless it reaches a net that is neither the block's nor one of the core's
+named nets, which leaves out exactly the bank's switches. ``model_f0`` is
+then 0.49 % at tt and 1.25 % at fast_hot.
+
+Tail line of the current follower over 100 fF
+---------------------------------------------
+
+The first drawing of the core with its banks put 103.2 fF of wiring on the
+current follower's bias line ``cfb`` with every switch on (its two banks),
+and 50 fF to 71 fF on the other tails (``signoff extract``, capacitance from
+the tail and its switched drain nets to every other net). The bank's switches
+sat at its left end, so every bit's drain net ran a track along the row to
+its switch. The switches now stand over the middle of the row, the three
+smallest legs rise straight into theirs, and OTA_O's tail leaves its row
+upward: ``cfb`` carries 87.5 fF and the others 41.6 fF to 61.6 fF.
+
+Supply rejection at f0 fell with the banks in the core
+------------------------------------------------------
+
+With the banks in the core and the compact top, ``psrr_f0`` fell from
+33.72 dB to 29.31 dB at tt (``psrr``, every block extracted), while the same
+bench on the schematic gives 39.72 dB against 39.68 dB before. On a copy of
+the tt run's netlist, moving every capacitor between ``vdd`` and another net
+to ``vss`` gave 30.31 dB, dropping every wiring capacitor of the core gave
+37.47 dB, and dropping only those on ``vcm`` gave 34.83 dB. ``vcm`` carries
+44.5 fF to ``vcasp`` and 40.4 fF to ``vdd`` in the core's extraction, and
+both follow the supply, while only 6 pF holds ``vcm``; the core OTAs take
+``vcm`` as the reference of ``n1`` and ``n2``, so its ripple enters the loop
+as a signal. Setting ``vcm``'s tracks apart at the wide pitch in every row
+left 39.6 fF to ``vcasp`` and was taken back. The row stays listed as out of
+reach with its new figure, and the path is open.

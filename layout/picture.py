@@ -8,7 +8,7 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # cell, picture width and height in pixels, near the cell's aspect
-PICTURES = [("salquad_core", 900, 920), ("salquad", 1000, 950)]
+PICTURES = [("salquad_core", 1100, 700), ("salquad", 1200, 600)]
 
 for cell, width, height in PICTURES:
     view = pya.LayoutView()

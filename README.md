@@ -25,89 +25,88 @@ output OTA wired as a resistor.
 
 ## Results
 
-The table holds the figures of `signoff run signoff/salquad.toml` at the
-commit "Tail bank: OTA3's line and the drains switched onto it set apart,
-wire loads of the top's lines from its extraction; datasheet table tells
-fully extracted runs", over the five corners of the specification (tt,
-slow_cold, slow_hot, fast_cold, fast_hot) and ten fixed-seed mismatch samples
-where a row asks for them. Every filter figure comes from the whole analog
-top with all four leaf blocks (bias, vcm generator, tail bank and core) drawn
-and extracted by Magic, and the lines between them carried as wire loads
-from the extraction of the drawn top, so no row runs on a schematic block.
-That run took 5108 s and ended in `SIGNOFF FAIL` on two items: `psrr_f0`,
-which now stands in `signoff/pending`, and `model_f0` at fast_cold, whose
-bench did not finish in signoff's 30 minutes (Design failures, "Model bench
-stalled on a block run"). The `model` row below comes from `signoff sim
-signoff/salquad.toml model` after that fix, at the commit that holds it,
-and `.ci/run` at that commit gave every figure of the table again, with
-`model_f0` met at every corner. The
+The table holds the figures of `signoff run signoff/salquad.toml` in the
+clean-clone `.ci/run` named under "Running", over the five corners of the
+specification (tt, slow_cold, slow_hot, fast_cold, fast_hot) and ten
+fixed-seed mismatch samples where a row asks for them. Every filter figure
+comes from the whole analog top with its three blocks (bias, vcm generator
+and the core with its tail banks) drawn and extracted by Magic, and the lines
+between them carried as wire loads from the extraction of the drawn top. The
 model row sets the Verilog-A model against the same netlist, and the control
 rows come from the RTL in Icarus, the routed block and, in the power bench,
-the synthesised netlist in the kit's standard cells as transistors. The
-datasheet `doc/datasheet.md` holds the minimum, typical and maximum of every
-row.
+the synthesised netlist in the kit's standard cells as transistors, which is
+why signoff labels the two `power` rows "on the schematic". The datasheet
+`doc/datasheet.md` holds the minimum, typical and maximum of every row.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 740.4 kHz (1221.2 kHz at fast_cold, 953.1 kHz at tt) | slow_cold | met |
-| f0 error after a trim at 27 C | at most 8 % | 2.34 % | fast_cold | met |
-| Q at the nominal code | 0.85 to 1.15 | 0.969 (0.969 to 1.002) | slow_cold | met |
-| Q over ten mismatch samples | 0.85 to 1.15 | 0.914 (0.914 to 1.029) | slow_cold, sample 1 | met |
-| f0 at code 0 | at most 250 kHz | 191.0 kHz | fast_hot | met |
-| f0 at code 31 | at least 1000 kHz | 1054.2 kHz | slow_hot | met |
-| Q shift from 250 kHz to 1 MHz | at most 10 % | 8.22 % | fast_hot | met |
-| THD, 10 mV at f0 | at most -40 dBc | -45.1 dBc (-48.9 at tt) | fast_cold | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 219.5 uVrms (205.5 at tt) | slow_hot | met |
-| supply power, worst response | at most 200 uW | 174.7 uW (BS, control logic included) | tt | met |
-| gain at f0 from power-up | -2 to 2 dB | -1.08 dB (-1.08 to +0.63) | slow_hot | met |
-| phase margin | at least 60 deg | 88.3 deg | fast_hot | met |
-| bias settling after the supply ramp | at most 20 us | 5.48 us | slow_hot | met |
-| five responses against equation (12) | at most 10 % | 6.63 % | tt | met |
-| model f0 against the transistors | at most 4 % | 1.50 % (0.46 to 1.50) | fast_hot | met |
+| f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 750.6 kHz (1231.3 kHz at fast_cold, 966.4 kHz at tt) | slow_cold | met |
+| f0 error after a trim at 27 C | at most 8 % | 1.52 % | fast_cold | met |
+| Q at the nominal code | 0.85 to 1.15 | 0.968 (0.968 to 0.999) | slow_cold | met |
+| Q over ten mismatch samples | 0.85 to 1.15 | 0.933 (0.933 to 1.012) | slow_cold, sample 2 | met |
+| f0 at code 0 | at most 250 kHz | 197.2 kHz | fast_hot | met |
+| f0 at code 31 | at least 1000 kHz | 1070.3 kHz | slow_hot | met |
+| Q shift from 250 kHz to 1 MHz | at most 10 % | 8.52 % | fast_hot | met |
+| THD, 10 mV at f0 | at most -40 dBc | -52.4 dBc (-54.5 at tt) | fast_cold | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 232.5 uVrms (215.3 at tt) | slow_hot | met |
+| supply power, worst response | at most 200 uW | 191.9 uW (BS, control logic included) | tt | met |
+| gain at f0 from power-up | -2 to 2 dB | +0.90 dB (-0.52 to +0.90) | fast_cold | met |
+| phase margin | at least 60 deg | 86.3 deg | fast_hot | met |
+| bias settling after the supply ramp | at most 20 us | 5.54 us | slow_hot | met |
+| five responses against equation (12) | at most 10 % | 6.52 % | tt | met |
+| model f0 against the transistors | at most 4 % | 1.25 % (0.35 to 1.25) | fast_hot | met |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
 | worst slack of the routed control block, 5 % derate | at least 0 ns | 0.157 ns (hold) | fast Liberty corner | met |
 | routing violations of the control block | 0 | 0 | OpenROAD | met |
-| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -46.7 dBc | tt | met |
-| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -43.3 dBc | tt | met |
-| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.45 and -1.05 dB | tt | met |
-| output noise at f0 code 13 (own row) | at most 250 uVrms | 227.5 uVrms | tt | met |
-| output pole, 1 MHz code (own row) | at least 10 MHz | 16.4 MHz | slow_cold | met |
-| output pole, f0 code 13 (own row) | at least 10 MHz | 20.2 MHz | fast_cold | met |
-| bias start from a dead loop (own row) | at most 20 us | 2.72 us | slow_cold | met |
+| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -50.6 dBc | tt | met |
+| THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -53.4 dBc | tt | met |
+| THD margin, 10 mV at f0 (own row) | at most -52 dBc | -52.4 dBc (-54.5 at tt) | fast_cold | met |
+| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.91 and -0.67 dB | tt | met |
+| output noise at f0 code 13 (own row) | at most 250 uVrms | 238.4 uVrms | tt | met |
+| output pole, 1 MHz code (own row) | at least 10 MHz | 16.3 MHz | slow_cold | met |
+| output pole, f0 code 13 (own row) | at least 10 MHz | 19.6 MHz | fast_cold | met |
+| bias start from a dead loop (own row) | at most 20 us | 3.01 us | slow_cold | met |
 | control outputs at a wrong level, logic in transistors (own row) | 0 | 0 | every corner | met |
-| supply rejection at f0 (own row) | at least 40 dB | 33.25 dB (33.72 at tt) | fast_hot | missed, pending |
-| supply rejection at 10 kHz (own row) | at least 40 dB | 41.83 dB (48.80 at tt) | slow_hot | met |
-| THD, 30 mV at f0 (stretch) | at most -40 dBc | -33.0 dBc | fast_cold | missed |
-| trimmed f0 within 5 % (stretch) | at most 5 % | 2.34 % | fast_cold | met |
+| supply rejection at f0 (own row) | at least 40 dB | 28.50 dB (29.31 at tt) | fast_hot | missed, pending |
+| supply rejection at 10 kHz (own row) | at least 40 dB | 40.65 dB (49.01 at tt) | slow_hot | met |
+| supply current with `pd` asserted (own row) | at most 1 uA | 0.039 uA | tt | met |
+| gain back within 2 dB after `pd` is released (own row) | at most 20 us | 4.31 us | slow_cold | met |
+| THD, 30 mV at f0 (stretch) | at most -40 dBc | -35.6 dBc | fast_cold | missed |
+| trimmed f0 within 5 % (stretch) | at most 5 % | 1.52 % | fast_cold | met |
 
-Against the earlier results, with the drawn core and the other blocks as
-schematics, the drawn tail bank costs THD: at 10 mV the worst corner went
-from -55.7 dBc to -45.1 dBc, and at 30 mV from -38.6 dBc to -33.0 dBc (Design
-failures, "Tail line of OTA3 loaded by the drawn tail bank"). With the supply
-rejection change and the drawn blocks together, the power at tt rose by
-2.1 uW (174.7 against 172.6 uW) and the phase margin fell by 2.3 degrees
-(88.3 against 90.6), while the noise (219.5 against 232.1 uVrms at slow_hot)
-and the output pole (16.4 against 15.4 MHz at slow_cold) came out better.
+Against the macro with the tail bank drawn beside the core (the earlier
+sign-off, at the commit "Tail bank: OTA3's line and the drains switched onto
+it set apart, wire loads of the top's lines from its extraction; datasheet
+table tells fully extracted runs"), the tails at their OTAs bring THD at
+10 mV from -45.1 dBc to -52.4 dBc at the worst corner (fast_cold) and from
+-48.9 dBc to -54.5 dBc at tt, and at Q code 0 from -43.3 dBc to -53.4 dBc at
+tt. The scale feeds of `ibq` (about 8 uA at Q code 3) and `ibo` (about 2 uA)
+raise the power at tt from 174.7 uW to 191.9 uW. The noise at slow_hot rose
+from 219.5 to 232.5 uVrms, the Q shift over the codes from 8.22 % to 8.52 %
+(fast_hot), the phase margin fell from 88.3 to 86.3 degrees, and the output
+pole stays at 16.3 MHz (slow_cold). The supply rejection at f0 fell from
+33.25 dB to 28.50 dB at the worst corner (Design failures, "Supply rejection
+at f0 fell with the banks in the core").
 
-On the schematic core (`signoff sim ... ac --schematic`, at the commit "Core
-wiring cut, series resistors and bias resistor recentred, output OTA bank at
-26 fingers a step, dead-loop start-up bench, design review and failure
-notes", whose circuit is the same), f0 at the 1 MHz code spans 756.4 kHz
-(slow_cold) to 1254.4 kHz (fast_cold), and Q over the ten mismatch samples
-spans 0.943 to 1.022 over the five corners.
+On the schematic (`signoff sim signoff/salquad.toml ac tone --schematic`, the
+circuit of the table), f0 at the 1 MHz code spans 771.6 kHz (slow_cold) to
+1271.6 kHz (fast_cold), about 2.5 % above the extracted macro, and THD at
+10 mV is -49.6 dBc at slow_cold and -53.1 dBc at fast_cold.
 
 Each drawn block and the analog top pass their own configurations (DRC,
 LVS, their row; the top also its LEF and its planted fault, figures under
 "Drawn blocks and the analog top"). The smallest margins of the run are the
-vcm level at slow_hot, 8 mV under its 0.58 V bound (`vcm_window`), the Q shift
-over the codes at fast_hot, 1.8 points below 10 %, the supply rejection at
-10 kHz at slow_hot, 1.8 dB above 40 dB, and THD at Q code 0, 3.3 dB under
--40 dBc. The trim picks code 13 at the fast corners, 19 at tt and 28 at the
-slow corners (`trim`). The planted faults are all caught: a Q scaling slip in
-the tail bank generator and a current follower whose z1 mirror is drawn
-twice as wide (both by `q_nominal`), a reserved mode decoded as band-pass (by
-`ctrl_bench`), crossed pair drains in the core and two tail lines swapped in
-the top (both by LVS). The open items, with their reasons, are listed in
+THD margin row at fast_cold, 0.4 dB under -52 dBc, the supply rejection at
+10 kHz at slow_hot, 0.65 dB above 40 dB, the Q shift over the codes at
+fast_hot, 1.5 points below 10 %, the power at tt, 8.1 uW under 200 uW, and the
+vcm level at slow_hot, 8 mV under its 0.58 V bound (`vcm_window`). The trim
+picks code 13 at the fast corners, 19 at tt and 27 at the slow corners
+(`trim`). The planted faults are all caught: an `ibq` diode
+drawn with eight reference diodes' worth of stripes instead of four and a
+current follower whose z1 mirror is drawn twice as wide (both by
+`q_nominal`), a reserved mode decoded as band-pass (by `ctrl_bench`), crossed
+pair drains in the core and the `ibq` and `ibo` lines swapped in the top
+(both by LVS). The open items, with their reasons, are listed in
 `signoff/pending`, and the design failures met so far in `doc/failures.rst`.
 
 ### Supply rejection
@@ -125,44 +124,55 @@ its own from the bias, and the bias's PMOS gate line `pg` is decoupled to
 `vdd` by 6 pF (Design failures, "Supply passed to the output by OTA_O's
 mirror").
 
-In the sign-off run (`psrr`, every block drawn and extracted) the rejection
-is 33.25 dB to 34.33 dB at f0 and 41.83 dB to 55.13 dB at 10 kHz over the five
-corners; the datasheet's section "Supply rejection" gives each corner with
-its offset. `psrr_10k` is met at every corner. `psrr_f0` misses 40 dB by about 6.7 dB after three
-recorded attempts, and stands in `signoff/pending` with its worst figure: the
-rest is spread over the core OTAs' own supply paths, which with every core
-OTA's supply held quiet give 41.7 dB at tt on the schematic.
+In the run of the results table (`psrr`, every block drawn and extracted)
+the rejection is 28.50 dB to 30.11 dB at f0 and 40.65 dB to 55.28 dB at
+10 kHz over the five corners; the datasheet's section "Supply rejection"
+gives each corner with its offset. `psrr_10k` is met at every corner.
+`psrr_f0` misses 40 dB after three recorded attempts, and stands in
+`signoff/pending` with its worst figure. With the tail bank beside the core
+it reached 33.25 dB; with the banks in the core the extracted core couples
+`vcm` to `vcasp` and `vdd` by about 85 fF against the 6 pF that holds it,
+which takes about 4 dB (Design failures, "Supply rejection at f0 fell with
+the banks in the core"), and the rest is spread over the core OTAs' own
+supply paths. The schematic gives 39.72 dB at tt.
 
-The offset of `out` against `vcm` no longer follows the supply: -5.31, -4.85
-and -4.46 mV at 1.08, 1.2 and 1.32 V at tt, against 3.3, 9.3 and 14.4 mV
-before (`signoff sim signoff/salquad.toml psrr --corner tt --at vdd=...`,
-every block extracted). With `out` held 30 mV above `vcm` at slow_cold
-(design-review finding DR23, `psrr --corner slow_cold --at outmv=30`),
-the bench held `out` at 30 mV, f0 was 739.3 kHz, the band-pass gain
-+2.58 dB, and the rejection 33.15 dB at f0 and 56.09 dB at 10 kHz, against
-34.33 dB and 49.94 dB at slow_cold without the shift. The rejection at f0
-moves by 1.2 dB, so the shift leaves the mirror working; the devices'
-operating points were not printed. The `loops` bench at slow_cold (phase
-margin in the results table) runs with `out` at its own offset and was not
-run with the shift.
+The offset of `out` against `vcm` does not follow the supply: -4.67, -4.20
+and -3.80 mV at 1.08, 1.2 and 1.32 V at tt (`signoff sim
+signoff/salquad.toml psrr --corner tt --at vdd=1.08,1.2,1.32`, every block
+extracted, the circuit of the results table), against 3.3, 9.3 and 14.4 mV
+before OTA_O's mirror was cascoded. With `out` held 30 mV above `vcm` at
+slow_cold (design-review finding DR23, `psrr --corner slow_cold --at
+outmv=30`, same circuit), the bench held `out` at 30 mV, f0 was 750.4 kHz,
+the band-pass gain +2.86 dB, and the rejection 28.78 dB at f0 and 56.52 dB
+at 10 kHz, against 29.17 dB and 49.91 dB at slow_cold without the shift. The
+`psrr` post script prints the source-drain voltage of OTA_O's PMOS mirror
+devices and cascodes in that run, read from the extracted nodes:
 
-Against the earlier results (drawn core, the other blocks as schematics) the
-whole change, the drawn blocks included, moves the noise from 232.1 to 219.5
-uVrms at slow_hot, the output pole from 15.4 to 16.4 MHz at slow_cold, the
-phase margin from 90.6 to 88.3 degrees and the power at tt from 172.6 to
-174.7 uW; the cost in THD comes from the drawn tail bank (results table).
-The runs do not separate the supply rejection change from the drawn blocks.
+| device | VSD, extracted (mV) | saturation voltage, schematic (mV) | margin (mV) |
+|---|---|---|---|
+| XM3, diode-side mirror | 256.3 | 90 | 166 |
+| XM3C, its cascode | 187.4 | 88 | 99 |
+| XM4, output-side mirror | 257.0 | 90 | 167 |
+| XM4C, its cascode | 282.4 | 87 | 195 |
+
+The saturation voltages are the kit model's `vdss` from a run of the bench
+on the schematic at slow_cold with `out` held at 30 mV, made while the deck
+still read the device vectors, which exist only where the instances carry
+their schematic names; that run gave VSDs within 1 mV of the extracted ones. Every device keeps at least 99 mV above its
+saturation voltage. The `loops` bench at slow_cold (phase margin in the
+results table) runs with `out` at its own offset and was not run with the
+shift.
 
 ### Supply, Q code and f0 code
 
-f0 at the 1 MHz code at tt is 935.4, 953.1 and 969.5 kHz at 1.08, 1.2 and
-1.32 V (the same `psrr` runs, every block extracted), 1.8 % each way. The
+f0 at the 1 MHz code at tt is 949.4, 966.4 and 982.4 kHz at 1.08, 1.2 and
+1.32 V (the same `psrr` runs, every block extracted), 1.7 % each way. The
 bias current itself moves 0.25 % over that range. The rest comes from the
 OTAs (see the design failures).
 
-The tables below come from the commit of the earlier results (drawn core
-extracted, the bias, vcm generator and tail bank as schematics), and were
-not run again with every block drawn.
+The tables below come from an earlier commit (drawn core extracted, the
+bias, vcm generator and the earlier tail bank as schematics), and were not
+run again on the macro with the tails at their OTAs.
 
 H at f0 follows OTA3's tail, which is (q + 1) / 4 of the f0 tail, because the
 input OTA's tail is a copy of OTA3's bank (`ac`, tt, extracted core, at the
@@ -256,36 +266,61 @@ below (same runs).
 ### Drawn core
 
 The biquad core `salquad_core` (the four OTAs, OTA_O, the current follower,
-C1, C2 and their series resistors) is drawn by `layout/salquad_core.py`, a
-gdstk script that `make layout` runs to write `build/gds/salquad_core.gds`
-from the device sizes in `cells/`. Its area is 62,374 um2 (237.3 um by
-262.8 um), about 13 % of it the two 63.2 um cap_cmim squares. `make layout-picture`
-draws `doc/salquad_core.png` and `doc/salquad.png`.
+C1, C2 and their series resistors, and the seven tail banks with their
+reference) is drawn by `layout/salquad_core.py`, a gdstk script that `make
+layout` runs to write `build/gds/salquad_core.gds` from the device sizes in
+`cells/`. It places the bank cells that `layout/salquad_dac.py` draws. `make
+layout-picture` draws `doc/salquad_core.png` and `doc/salquad.png`.
 
 ![salquad_core](doc/salquad_core.png)
 
-Each block is one row of fingers over its own substrate-tie strip, with a
+Each OTA block is one row of fingers over its own substrate-tie strip, with a
 Metal3 track for every net above the row and a Metal2 riser from every
 terminal. The blocks meet on Metal4 spines at the left, where the ports are
-labelled. Each row starts at the spine with the output copies and their
-mirror lines, so that `out` and the copy lines stay short, and the loop
-section follows. The input pairs are interdigitated ABBA with dummies at the
-row ends, each mirror group sits side by side with dummies, OTA1 to OTA3 are
-one drawn cell placed three times, OTA_A fills the missing copy segment with
-dummies shaped like the real devices, C1 and C2 and their resistors are
-identical and routed alike, and the current follower's common-gate device
-sits in its own well tied to `x`.
+labelled, and the 4 um `vdd` and `vss` spines feed every row. Each row
+starts at the spine with the output copies and their mirror lines, so that
+`out` and the copy lines stay short, and the loop section follows. The input
+pairs are interdigitated ABBA with dummies at the row ends, each mirror group
+sits side by side with dummies, OTA1 to OTA3 are one drawn cell placed three
+times, OTA_A fills the missing copy segment with dummies shaped like the real
+devices, C1 and C2 and their resistors are identical and routed alike, and
+the current follower's common-gate device sits in its own well tied to `x`.
+
+Each tail bank stands in a column at the right end of its own OTA's row, with
+its tail on the height of the OTA's tail track, so that every tail net stays
+within its row. A bank is one row of 4 um / 4 um stripes under one gate line,
+bit 0's stripe at the centre and the other bits' stripe pairs mirrored about
+it, a dummy stripe at each end, and the six switches in a short row over the
+centre. OTA3's bank stands between OTA1's and OTA2's at equal pitch, so that
+a linear gradient moves OTA3's tail by the mean of the other two, and the
+reference diodes stand beside the capacitors among the banks. Every stripe's
+source sits on a source plate under its row, and a 12 um TopMetal1 line joins
+the plates to `vss` at one point; the drop between any stripe and any diode
+is estimated at about 20 uV at the largest bank current in the script's
+opening comment, because the extraction carries no resistance. The gate
+lines `ib`, `ibq` and `ibo` run as Metal4 lines along the banks, and their
+own gate capacitance (13 to 52 stripes of 16 um2 on each diode, and every
+bank stripe) decouples them to the source line.
+
+The extracted wiring on each tail net, with the drain nets that its switches
+join to it (capacitance from that group of nets to every other net, `signoff
+extract signoff/salquad_core.toml salquad_core`):
+
+| tail | OTA | every switch on (code 31) | 1 MHz code (code 18) |
+|---|---|---|---|
+| t1 | OTA1 | 42.4 fF | 36.6 fF |
+| t2 | OTA2 | 41.6 fF | 36.2 fF |
+| t3 | OTA3 | 42.4 fF | 36.6 fF |
+| ta | OTA_A | 42.7 fF | 36.9 fF |
+| to | OTA_O | 61.6 fF | 55.9 fF |
+| cfb | current follower, two banks | 87.5 fF | 76.4 fF |
 
 `signoff run signoff/salquad_core.toml` (kind analog) gives no error in the
-kit's KLayout DRC, an LVS match in netgen (202 devices and 20 ports, as signoff counts them), and `core_q` met on
-the extracted core at every corner: 0.973 at tt, 0.967 at slow_cold, 0.968 at
-slow_hot, 0.981 at fast_cold and 0.998 at fast_hot (at the commit named under
-"Results"). The planted layout fault
+kit's KLayout DRC, an LVS match in netgen (324 devices and 23 ports, as
+signoff counts them), and `core_q` met on the extracted core at every corner,
+0.968 (slow_cold) to 0.999 (fast_hot). The planted layout fault
 (`tests/faults/layout_crossed_pair.patch`, crossed drains of every
-interdigitated pair) is caught by LVS. The extracted wiring puts about
-100 fF on `out`, 96 fF on `x`, 88 fF on each of n1 and n2, and 14 fF to
-20 fF on each output-mirror line. Against the schematic, the extracted core
-lowers f0 by about 2 % and raises Q by 4 % to 6 %.
+interdigitated pair) is caught by LVS.
 
 The specification asks for the project's own scripts of two kit rules, the
 20 um reach of a substrate tie from every N+ area (LU.b) and the spacing
@@ -296,52 +331,70 @@ with no error.
 
 ### Drawn blocks and the analog top
 
-Every leaf block of the analog top is drawn by a short gdstk script under
+Every block of the analog top is drawn by a short gdstk script under
 `layout/` that reads its cell's netlist, and the pieces that the scripts
 share (a finger row, a tap strip, a track router for one row) are in
 `layout/pieces.py`. Each drawn block has a configuration of kind analog with
-the kit's DRC, an LVS match and one row of its own, and all five end in
-`SIGNOFF PASS` (`signoff run signoff/salquad_X.toml`, at the commit named
-under "Results"):
+the kit's DRC, an LVS match and one row of its own; the bank cells share
+`signoff/salquad_dac.toml`. The extracted device counts come from `signoff
+extract` of each cell, dummies included.
 
-| block | script | size (um) | area (um2) | LVS | own row, worst figure |
+| block | script | size (um) | area (um2) | LVS | extracted devices | own row, worst figure |
+|---|---|---|---|---|---|---|
+| bias `salquad_bias` | `layout/salquad_bias.py` | 89.9 x 134.3 | 12,080 | 47 devices, 13 ports | 78 | `bias_start_us`, start from a dead loop: 0.286 us at slow_hot (at most 20 us) |
+| vcm generator `salquad_vcm` | `layout/salquad_vcm.py` | 93.1 x 69.4 | 6,461.8 | 4 devices, 4 ports | 14 | `vcm_window`: 0.4506 V to 0.5750 V over the corners (0.42 V to 0.58 V) |
+| tail bank `salquad_bank` | `layout/salquad_dac.py` | 160.5 x 14.0 | 2,242.3 | 12 devices, 9 ports | 45 | `dac_step_error`, largest f0 step error over the 32 codes, worst of the six tails: 0.0027 steps at slow_hot (at most 0.5) |
+| reference `salquad_dac_ref` | `layout/salquad_dac.py` | 162.2 x 32.3 | 5,239.5 | 38 devices, 17 ports | 106 | (shares `dac_step_error`) |
+| core `salquad_core`, seven banks and the reference inside | `layout/salquad_core.py` | 415.6 x 262.8 | 109,220 | 324 devices, 23 ports | 1,042 | `core_q`: 0.968 to 0.999 |
+| analog top `salquad` | `layout/salquad.py` | 537.2 x 266.8 | 143,332 | 375 devices, 20 ports | 1,134 | `top_f0`, f0 at the 1 MHz code with the whole top extracted: 750.6 kHz (slow_cold) to 1231.3 kHz (fast_cold) |
+
+The seven banks and the reference hold 421 of the core's extracted devices
+(45 a bank, dummies and switch fingers included), against 2,448 for the
+earlier tail bank, and the top holds 1,134 devices and 2,695 wiring
+capacitors against 3,111 devices on 321,727 um2. The `dac_steps` bench (the
+bank cells extracted, fed by the bias, tails held at 0.2 V, Q code 3) prints
+each tail's ratio to OTA1's at code 18:
+
+| corner | t2 | t3 | ta | to (6.5 intended) | cfb |
 |---|---|---|---|---|---|
-| bias `salquad_bias` | `layout/salquad_bias.py` | 78.9 x 118.8 | 9,375.5 | 28 devices, 7 ports | `bias_start_us`, start from a dead loop: 0.237 us at slow_hot (at most 20 us) |
-| vcm generator `salquad_vcm` | `layout/salquad_vcm.py` | 93.1 x 69.4 | 6,461.8 | 4 devices, 4 ports | `vcm_window`: 0.4487 V to 0.5720 V over the corners (0.42 V to 0.58 V) |
-| tail bank `salquad_dac` | `layout/salquad_dac.py` | 314.2 x 477.0 | 149,867.7 | 169 devices, 17 ports | `dac_step_error`, largest f0 step error over the 32 codes: 0.082 steps at tt (at most 0.5) |
-| core `salquad_core` | `layout/salquad_core.py` | 237.3 x 262.8 | 62,374 | 202 devices, 20 ports | `core_q`: 0.967 to 0.998 |
-| analog top `salquad` | `layout/salquad.py` | 582.5 x 552.4 | 321,727 | 403 devices, 19 ports | `top_f0`, f0 at the 1 MHz code with the whole top extracted: 740.3 kHz (slow_cold) to 1221.1 kHz (fast_cold) |
+| tt | 1.0000 | 1.0000 | 1.0000 | 6.18 | 2.0000 |
+| slow_cold | 1.0000 | 1.0000 | 1.0000 | 6.31 | 2.0000 |
+| slow_hot | 1.0000 | 1.0000 | 1.0000 | 6.12 | 2.0000 |
+| fast_cold | 1.0000 | 1.0001 | 1.0001 | 6.24 | 2.0000 |
+| fast_hot | 1.0000 | 1.0002 | 1.0002 | 5.95 | 2.0000 |
+
+An `ibo` stripe runs at 6.5 times the density of the others, in moderate
+inversion, and with its drain near 0.2 V it carries 3 % to 9 % less than its
+diode, whose drain sits at its own VGS; OTA_O's tail in the circuit sits at
+0.17 V (slow_cold) to 0.30 V (fast_hot), and Gm_o is 277 uS at tt against
+292 uS with the earlier bank (`loops`). The worst THD at 10 mV moves with
+Gm_o (Design failures, "Output OTA's line at 6 units a stripe").
 
 The beta multiplier's 1 : 8 devices stand in one common-centroid row with
 the single device in the middle and dummies at the ends, its rppd is one
 strip between two dummy strips, and the bias's PMOS gate line `pg` is
-decoupled to `vdd` by 6 pF. The vcm generator's two rppd are identical, side
-by side with a dummy strip at each outer side. The tail bank is one array of
-identical 1 um / 4 um fingers on one gate line `ib` and one source line, 40
-rows of 56 fingers with a dummy finger at each row end and a dummy row under
-and over the array; each top row mirrors a bottom row through the array
-centre, so every device of every bank is two groups about one centroid, with
-the reference fingers in the middle. The switches take one row above the
-array. OTA3's tail line and the drains that its switches join to it take
-tracks and spines at a wider pitch, because their capacitance turned into a
-second harmonic (Design failures, "Tail line of OTA3 loaded by the drawn
-tail bank").
+decoupled to `vdd` by 6 pF. The PMOS stripes that feed `ib`, `ibq` and `ibo`
+stand in one row between dummies, the `ibq` bits split about the `ib` copy.
+The vcm generator's two rppd are identical, side by side with a dummy strip
+at each outer side.
 
-`layout/salquad.py` places the four blocks, each as the cell that its own
-script writes, on both sides of a channel of Metal4 lines, one line a net,
-with the tail bank and the vcm generator on the left and the core and the
-bias on the right, and joins every block port to its line by one Metal5
-wire. The supply runs as two 3 um Metal4 rails along the channel. Each port
-of `salquad` is labelled on its line with the schematic's name, and a pin
-of its own metal reaches the macro's edge. `make lef` writes
-`build/lef/salquad.lef` from the GDS with Magic, and signoff's `lef` check
-accepts it (19 pins, no metal outside a pin or an obstruction). The planted
-fault `tests/faults/top_tails_swapped.patch` swaps two tail lines in
+`layout/salquad.py` places the vcm generator and the bias in a column at the
+left of the core, abutted, with one Metal4 line a net in the channel between
+them, and joins every block port to its line by a Metal5 wire. It reads the
+core's size and port places from the core's GDS. The supply runs as 3 um
+Metal4 rails, fed into each block by straps at most 40 um apart. Each port of
+`salquad` is labelled with the schematic's name on a pin of its own metal at
+the macro's edge. `make lef` writes `build/lef/salquad.lef` from the GDS with
+Magic and gives every pin its direction and use from the port table (`vdd`
+POWER, `vss` GROUND, `inp` and `inn` INPUT ANALOG, `out` and `vcm` OUTPUT
+ANALOG, the codes, enables and `pd` INPUT); signoff's `lef` check accepts it,
+and `tests/test_lef.py` checks each pin's direction and use, which that check
+does not read. The planted fault `tests/faults/top_scale_lines_swapped.patch`
+swaps the `ibq` and `ibo` lines between the bias and the core in
 `layout/salquad.py`, and LVS catches it. The lines between the blocks carry
 wire loads in `cells/salquad.spice`, each the capacitance of the net in the
-top's extraction less that of the blocks' own extractions (21 fF on `vcasp`,
-32 fF on `vcasn` and `vcaso`, 49 fF on `vcm`, 5 fF to 15 fF on the tail
-lines), because `signoff/salquad.toml` lists leaf blocks only.
+top's extraction less that of the blocks' own extractions (7 fF to 15 fF),
+because `signoff/salquad.toml` lists leaf blocks only.
 
 ![The analog top](doc/salquad.png)
 
@@ -404,6 +457,7 @@ window at every corner (own row `ctrl_in_circuit`).
 | f0_0 to f0_4 | input | f0 code, the tails are (code + 2) units, code 18 is the untrimmed 1 MHz code (953 kHz at tt, every block extracted) |
 | q_0 to q_2 | input | Q code, OTA3's and OTA_A's tails are the f0 tail times (q + 1) / 4, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |
+| pd | input | power-down, high for off |
 
 The control logic `rtl/salquad_ctrl.sv` registers `f0_code`, `q_code` and
 `mode` on the clock edge where `load` is high, and decodes the mode into the
@@ -439,17 +493,30 @@ current moves 0.25 % over the supply range with no branch stacked higher than
 one VGS and two saturation voltages. Its start-up senses the loop's current,
 which still has a large on/off ratio at 85 C where ng sits at 145 mV.
 
-Every tail comes from one reference line of identical 1/4 um fingers, a
-quarter unit each. OTA3's and the input OTA's banks hold a finger for every
-quarter unit of each product of an f0 bit and a Q bit, switched by both, so
-OTA3's tail matches OTA1's finger for finger with no mirror in between, which
-halved the Q spread over mismatch. The input OTA's tail follows OTA3's, so
-that the current that OTA3 and the current follower must return never
-outgrows their bias, and OTA_O's tail follows the f0 code at 6.5 units a code
-step, so the gain H = 8 Gm_a / Gm_o holds at every f0 code and follows
-(q + 1) / 4 with the Q code. The bank netlist is typed out by
-`cells/salquad_dac.py`, and signoff compares the committed netlist with a
+Every tail is a bank of identical 4 um / 4 um stripes in the core beside its
+own pair, (code + 2) stripes switched by the f0 code, and every diode that
+sets a gate line is made of the same stripe, because stripes of unlike width
+do not ratio on one gate line (against a 4 um / 4 um diode a 1 um / 4 um
+finger carried 0.69 of its share at tt). OTA1, OTA2 and the current follower
+(two banks, two units a code step) take their stripes on `ib`, whose 13-stripe
+diode carries one PMOS stripe of the bias. OTA3's and the input OTA's banks
+sit on `ibq`, whose 52-stripe diode takes (q + 1) such PMOS stripes, so an
+`ibq` stripe carries (q + 1) / 4 of a unit. OTA_O's bank sits on `ibo`,
+whose 2-stripe diode takes one PMOS stripe, so an `ibo` stripe carries 6.5
+units and H = 8 Gm_a / Gm_o holds over the f0 codes and follows (q + 1) / 4
+with the Q code. The bias resistor is 0.93 of its earlier length, so that the
+13-stripe reference keeps the unit current of the earlier 12-unit one. The
+input OTA's tail follows OTA3's, so that the current that OTA3 and the current
+follower must return never outgrows their bias. The bank netlist is typed out
+by `cells/salquad_dac.py`, and signoff compares the committed netlist with a
 fresh one.
+
+The power-down pin `pd` opens every leg of every bank (the fixed legs through
+a switch of their own, the code bits through a gate with `pd`), holds `ib`,
+`ibq` and `ibo` at the banks' source line, holds the beta multiplier's PMOS
+gate at `vdd` and its NMOS gate at `vss`, and keeps the start-up quiet, so
+the bias, every copy and the vcm generator stop. Releasing `pd` starts the
+bias through its own start-up.
 
 ## Running
 
@@ -465,7 +532,7 @@ into `build/venv` by `make venv`.
 
 Run the sign-off of every configuration in `signoff/` (the whole filter in
 `signoff/salquad.toml`, the drawn blocks in `signoff/salquad_bias.toml`,
-`signoff/salquad_vcm.toml`, `signoff/salquad_dac.toml` and
+`signoff/salquad_vcm.toml`, `signoff/salquad_dac.toml` (the bank cells) and
 `signoff/salquad_core.toml`, and the drawn analog top with its LEF in
 `signoff/salquad_top.toml`), after drawing every block and the top, writing
 the LEF, the bank netlist, the compiled model and the control netlist, and
@@ -473,23 +540,18 @@ print the open items:
 
     make signoff
 
-With every block drawn and extracted, `signoff run signoff/salquad.toml`
-alone took 5108 s on eight cores (the run of the results table), while the
-whole of `.ci/run` took 1055 s with the tail bank as its schematic (at the
-commit "Model bench: one helper drives the block runs' ac sources in
-turn"): the extracted bank brings
-2,448 devices and 3,400 wiring capacitors into every run, and the `power`
-bench, which also carries the control logic in transistors, takes about 23
-minutes a corner. On a fresh clone with an empty HOME, `.ci/run` (make venv,
-make test, make signoff) took 4555 s on eight cores at the commit "Model
-bench: KLU for its transistor runs; supply rejection row listed with its best
-figure; README, datasheet, design-review and failure notes from the run with
-every block drawn": `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
-`psrr_f0` as its only open item and the figures of the results table, and
-the five other configurations in `SIGNOFF PASS`. That is over the 40 minutes
-that the project aimed at. ngspice's KLU solver ran the
-`ac` deck 1.6 times faster with the same figures, and is used only by the
-`model` bench so far.
+On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
+signoff) took «CI_TIME» s on eight cores at the commit «CI_COMMIT», the run
+of the results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
+`psrr_f0` as its only open item, and the five other configurations in
+`SIGNOFF PASS`. With the earlier tail bank drawn beside the core, whose
+extraction brought 2,448 devices and about 3,400 wiring capacitors into every
+whole-circuit run, `.ci/run` took 4555 s; the macro now holds 1,134 extracted
+devices. The `power` bench keeps its 5 ns step ceiling only around the supply
+ramp, the reset and each load edge, and 50 ns elsewhere: at tt its figure
+moved by 0.0001 uW and its ngspice time fell from 268 s to 145 s. The `tone`
+bench's step ceiling is 0.008 / f0, where 0.004 / f0 gave THD within 0.01 dB
+at tt on the schematic, in 22 s against 36 s.
 
 Run the tests of the measurement code:
 

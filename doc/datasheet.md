@@ -18,21 +18,20 @@ into an output OTA (OTA_O) wired as a resistor to `vcm`.
 ## Block diagram
 
 The control block `salquad_ctrl` registers the codes and the mode for the
-analog top `salquad`, which contains the bias, the `vcm` generator, the tail
-bank and the drawn core.
+analog top `salquad`, which contains the bias, the `vcm` generator and the
+drawn core. The core holds the tail banks, each beside its own pair.
 
 ```
                        f0_code, q_code, mode
                        clk, rst_n, load
                            │
                            ▼
-                     salquad_ctrl ──en_a8 en_lp8 en_bp8 en_bp16 en_hp8──┐
-                           │ f0_sel, q_sel                              │
-                           ▼                                            ▼
- salquad_bias ──ib──► salquad_dac ──t1 t2 t3 ta to cfb──────────► salquad_core ◄── inp, inn
-   │  │                                                             ▲   ▲   │
-   │  └──vcasp, vcasn───────────────────────────────────────────────┘   │   └──► out
-   └──ib──► salquad_vcm ──vcm───────────────────────────────────────────┴──────► vcm
+                     salquad_ctrl ──f0_sel, en_a8 en_lp8 en_bp8 en_bp16 en_hp8──┐
+                           │ q_sel                                              │
+                           ▼                                                    ▼
+ salquad_bias ──ib, ibq, ibo, vcasp, vcasn, vcaso─────────────────────► salquad_core ◄── inp, inn
+   │   ▲ pd                                                            (banks inside)  │
+   └──ib──► salquad_vcm ──vcm──────────────────────────────────────────────────┴──────► vcm, out
 ```
 
 Inside `salquad_core` the loop runs through the CF input X and the
@@ -63,6 +62,7 @@ H = 8 Gm_a / Gm_o.
 | f0_0 to f0_4 | salquad | digital input | f0 code, from `f0_sel[4:0]` of `salquad_ctrl` |
 | q_0 to q_2 | salquad | digital input | Q code, from `q_sel[2:0]` of `salquad_ctrl` |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | salquad | digital input | copy enables, from the outputs of `salquad_ctrl` with the same names |
+| pd | salquad | digital input | power-down, high for off; driven from a pin, `salquad_ctrl` does not drive it yet |
 | clk | salquad_ctrl | input | control clock (10 MHz in the logic bench) |
 | rst_n | salquad_ctrl | input | asynchronous reset, active low |
 | load | salquad_ctrl | input | load strobe, sampled on the rising edge of `clk` |
@@ -376,14 +376,17 @@ named under "Electrical characteristics"):
 
 | cell | contents | size (um) | area (um2) |
 |---|---|---|---|
-| `salquad_bias` | beta multiplier, start-up, cascode and `vcaso` lines, 6 pF on `pg` | 78.9 x 118.8 | 9,375.5 |
+| `salquad_bias` | beta multiplier, start-up, cascode and `vcaso` lines, the `ibq` and `ibo` feeds, power-down, 6 pF on `pg` | 89.9 x 134.3 | 12,080 |
 | `salquad_vcm` | `vcm` generator with its 6 pF capacitor | 93.1 x 69.4 | 6,461.8 |
-| `salquad_dac` | tail bank, 2,336 fingers with dummies, and its switches | 314.2 x 477.0 | 149,867.7 |
-| `salquad_core` | four OTAs, OTA_O, the current follower, C1, C2 and their series resistors | 237.3 x 262.8 | 62,374 |
-| `salquad` | the analog top: the four blocks, their lines and the supply rails | 582.5 x 552.4 | 321,727 |
+| `salquad_bank` | one tail bank, 33 stripes of 4 um / 4 um with two end dummies and six switches, placed seven times in the core | 160.5 x 14.0 | 2,242.3 |
+| `salquad_dac_ref` | the 13-, 52- and 2-stripe diodes of `ib`, `ibq` and `ibo`, their power-down holds and the code gating | 162.2 x 32.3 | 5,239.5 |
+| `salquad_core` | four OTAs, OTA_O, the current follower, C1, C2 and their series resistors, the seven banks and the reference | 415.6 x 262.8 | 109,222 |
+| `salquad` | the analog top: the three blocks abutted, their lines and the supply rails | 537.2 x 266.8 | 143,332 |
 
-The top's LEF abstract (`make lef`, `build/lef/salquad.lef`) has 19 pins on
-the macro's edge, and signoff's `lef` check accepts it.
+The top's LEF abstract (`make lef`, `build/lef/salquad.lef`) has 20 pins on
+the macro's edge, each with its direction and use (`vdd` POWER, `vss` GROUND,
+`inp` and `inn` INPUT ANALOG, `out` and `vcm` OUTPUT ANALOG, the codes, the
+enables and `pd` INPUT), and signoff's `lef` check accepts it.
 
 ![The analog top](salquad.png)
 
@@ -495,15 +498,21 @@ supply, and a cascode on both sides would stack about 1.24 V at slow_cold
 senses a copy of the loop current, because sensing the gate node left an
 on/off ratio of only about 36 at ff and 85 C (Design review, DR16).
 
-Every tail is built from identical 1/4 um fingers on one reference line, and
-each f0 tail is (code + 2) units. Two fixed units keep every pair biased at
-code 0 while code 0 still reaches below 250 kHz (Design review, DR6). OTA3's
-tail holds a finger for every quarter unit of each product of an f0 bit and a
-Q bit, so Q is a finger ratio with no mirror between OTA3 and OTA1. With
-larger NMOS mirrors, this brought the sigma of Q at slow_cold from 5.7 % to
-3.2 % (40 samples, schematic, Design failures, "Q spread over the mismatch
-run"). OTA_A's tail copies OTA3's bank, so the current that OTA3 and the CF
-must return never outgrows their bias (Design review, DR11).
+Every tail is a bank of identical 4 um / 4 um stripes beside its own pair in
+the core, and each f0 tail is (code + 2) stripes. Two fixed stripes keep every
+pair biased at code 0 while code 0 still reaches below 250 kHz (Design review,
+DR6). Every diode that sets a bank's gate line is made of the same stripe,
+because devices of unlike width do not ratio on one line: against a
+4 um / 4 um diode a 1 um / 4 um finger carries 0.51 to 0.87 of its share over
+the corners (Design review, DR26). OTA1, OTA2 and the CF take their stripes on
+`ib`, whose 13-stripe diode carries one PMOS stripe of the bias. OTA3 and
+OTA_A take theirs on `ibq`, whose 52-stripe diode carries (q + 1) PMOS
+stripes, so Q is set by a stripe count at the bias and by no fraction of a
+device. OTA_A's tail follows OTA3's, so the current that OTA3 and the CF must
+return never outgrows their bias (Design review, DR11). Each tail net stays
+within its OTA's row, under 100 fF of wiring with every switch on, because a
+tail line's capacitance turns the signal on the tail into second harmonic
+(Design failures, "Tail line of OTA3 loaded by the drawn tail bank").
 
 C1 and C2 are 6 pF in place of 16 pF, with core transconductances of about
 37.7 uS at the 1 MHz code (`responses` block runs on the schematic cells, tt).
@@ -519,11 +528,12 @@ output mirrors of their own, because the x8 copies on the loop mirror lines
 lagged the loop and broke the band-stop and all-pass fits.
 
 The selected currents are summed as x8 copies into OTA_O, which is wired as
-1/Gm_o to `vcm` (292 uS at tt, `loops`, extracted core). The 2 pF next stage
+1/Gm_o to `vcm` (277 uS at tt, `loops`, every block extracted). The 2 pF next stage
 needs that much transconductance for an output pole above 10 MHz, and the x8
 copies keep H = 8 Gm_a / Gm_o near 1 while the core runs on small currents.
-OTA_O's tail follows the f0 code at 6.5 units a step, so H holds over the
-codes (Design review, DR15). The copies are switched at their cascode gates,
+OTA_O's tail follows the f0 code at 6.5 units a step, on `ibo`, whose
+2-stripe diode carries one PMOS stripe of the bias, so H holds over the codes
+(Design review, DR15). The copies are switched at their cascode gates,
 and their mirror devices stay on the line, so the mirror poles and with them
 f0 and Q do not move with the mode (Design review, DR5).
 
@@ -532,8 +542,14 @@ f0 and Q do not move with the mode (Design review, DR5).
 and each response fed its own output back into the loop.
 
 The CF's common-gate PMOS sits in its own well tied to its source, because
-body effect held X well above `vcm` with the body on `vdd`. Its bias is an f0
-bank, so its input pole keeps step with the core over the codes.
+body effect held X well above `vcm` with the body on `vdd`. Its bias is two f0
+banks on `ib`, so its input pole keeps step with the core over the codes.
+
+A power-down pin `pd` opens every leg of every bank, holds the three gate
+lines at the banks' source line, holds the beta multiplier off and keeps its
+start-up quiet, so that no OTA runs while n1, n2 and X have no DC path
+(Design review, DR29). Releasing `pd` starts the bias through its own
+start-up.
 
 ## What is not covered
 
