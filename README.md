@@ -11,7 +11,8 @@ circuit employing plus current output devices" (T. Tsukutani, section III,
 figures 3 to 5). Three core OTAs and one current follower (CF) form the loop on
 two grounded 6 pF cap_cmim capacitors, an input OTA turns the input voltage
 into the current Ii, and each response is a sum of x8 output copies into an
-output OTA wired as a resistor.
+output OTA wired as a resistor. Every OTA's tail is a bank of identical
+stripes beside its own pair, and one pin powers the whole IP down.
 
 ```
  inp, inn ──► OTA_A ──Ii──► X ◄──── OTA2 ◄──── n2 ◄──── OTA1 ◄───┐
@@ -87,6 +88,24 @@ from 219.5 to 232.5 uVrms, the Q shift over the codes from 8.22 % to 8.52 %
 pole stays at 16.3 MHz (slow_cold). The supply rejection at f0 fell from
 33.25 dB to 28.50 dB at the worst corner (Design failures, "Supply rejection
 at f0 fell with the banks in the core").
+
+THD at Q code 0 and at 30 mV over the corners (`tone`; Q code 0 from
+`signoff sim signoff/salquad.toml tone --at amp=0.01 --at qcode=0` at the five
+corners, 30 mV from the run of the table; every block extracted):
+
+| corner | THD, 10 mV, Q code 0 (dBc) | THD, 30 mV, Q code 3 (dBc) |
+|---|---|---|
+| tt | -53.41 | -40.26 |
+| slow_cold | -50.30 | -38.08 |
+| slow_hot | -54.27 | -46.92 |
+| fast_cold | -50.58 | -35.56 |
+| fast_hot | -60.04 | -43.81 |
+
+Q code 0 stays within -50 dBc at every corner, where the earlier tail bank
+gave -43.3 dBc at tt. At 30 mV the cold corners miss the stretch row's
+-40 dBc, and fast_cold stays 3 dB short of the -38.6 dBc that the earlier
+bank gave as its schematic: OTA_O's smaller Gm_o (see "Drawn blocks and the
+analog top") raises its share of the distortion at the highest swing.
 
 On the schematic (`signoff sim signoff/salquad.toml ac tone --schematic`, the
 circuit of the table), f0 at the 1 MHz code spans 771.6 kHz (slow_cold) to
@@ -170,27 +189,25 @@ f0 at the 1 MHz code at tt is 949.4, 966.4 and 982.4 kHz at 1.08, 1.2 and
 bias current itself moves 0.25 % over that range. The rest comes from the
 OTAs (see the design failures).
 
-The tables below come from an earlier commit (drawn core extracted, the
-bias, vcm generator and the earlier tail bank as schematics), and were not
-run again on the macro with the tails at their OTAs.
-
 H at f0 follows OTA3's tail, which is (q + 1) / 4 of the f0 tail, because the
-input OTA's tail is a copy of OTA3's bank (`ac`, tt, extracted core, at the
-commit of the earlier results).
+input OTA's tail sits on OTA3's line `ibq` (`signoff sim signoff/salquad.toml
+ac --corner tt --at qcode=0,...,7`, every block extracted, the circuit of the
+results table).
 
 | Q code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Q | 2.85 | 1.64 | 1.20 | 0.97 | 0.83 | 0.73 | 0.66 | 0.60 |
-| H at f0 (dB) | -10.8 | -5.2 | -2.2 | -0.2 | +1.2 | +2.3 | +3.2 | +3.9 |
+| Q | 2.72 | 1.60 | 1.19 | 0.97 | 0.84 | 0.74 | 0.67 | 0.61 |
+| H at f0 (dB) | -10.1 | -4.6 | -1.8 | +0.1 | +1.5 | +2.6 | +3.5 | +4.1 |
 
 OTA_O's tail follows the f0 code, so H holds over the codes and the output
-pole and OTA_O's noise follow the code (`loops` and `noise`, tt, extracted,
-at the commit of the results table).
+pole and OTA_O's noise follow the code (`signoff sim signoff/salquad.toml
+loops noise --corner tt --at code=...`, every block extracted, the circuit of
+the results table).
 
 | f0 code | 0 | 6 | 13 | 18 | 26 | 31 |
 |---|---|---|---|---|---|---|
-| output pole (MHz) | 2.6 | 9.4 | 16.5 | 21.0 | 27.7 | 31.5 |
-| output noise (uVrms) | | 282.7 | 232.8 | 211.3 | 187.3 | |
+| output pole (MHz) | 2.5 | 9.4 | 16.7 | 21.6 | 29.1 | 33.5 |
+| output noise (uVrms) | 404.4 | 291.9 | 238.4 | 215.3 | 189.5 | 177.2 |
 
 At code 6 the pole falls under 10 MHz and the noise rises above 250 uVrms.
 The trim never picks codes below 13, and the specification's noise limit
@@ -199,69 +216,78 @@ applies at the 1 MHz code.
 ### Mismatch
 
 `make mismatch`, 100 fixed-seed samples at tt (`signoff sim
-sweeps/mismatch.toml ac --corner tt --samples 100`, extracted core):
+sweeps/mismatch.toml ac --corner tt --samples 100`, every block extracted,
+the circuit of the results table):
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| f0 (kHz) | 955.0 | 20.6 | 910.5 | 1009.7 |
-| Q | 0.971 | 0.0215 | 0.919 | 1.018 |
-| gain at f0 (dB) | -0.19 | 0.22 | -0.74 | +0.45 |
-| DC offset of `out` against `vcm` (mV) | 8.9 | 4.6 | -2.1 | 17.8 |
+| f0 (kHz) | 968.4 | 20.4 | 928.3 | 1020.0 |
+| Q | 0.970 | 0.0208 | 0.906 | 1.024 |
+| gain at f0 (dB) | +0.20 | 0.25 | -0.44 | +0.85 |
+| DC offset of `out` against `vcm` (mV) | -3.9 | 4.2 | -12.4 | +5.7 |
 
-The offset has a systematic part of about 9 mV at tt and 19 mV at fast_hot,
-from the x8 copies' mirror ratios into the 3.4 kohm of OTA_O. No limit
-applies to it.
+Against the earlier tail bank (100 samples at tt, extracted core, the bank as
+its schematic) the sigma of Q is 0.0208 against 0.0215, so the extra mirror
+of the `ibq` line (its PMOS feed stripes and its 52-stripe diode against the
+13-stripe reference) adds nothing that shows in Q; the sigma of f0 is 20.4
+against 20.6 kHz. The offset's systematic part is about -4 mV at tt, from the
+x8 copies' mirror ratios into the 3.4 kohm of OTA_O. No limit applies to it.
 
 `make mismatch-tone`, the tone bench at 10 mV over ten fixed-seed samples at
 slow_cold and at fast_cold (`signoff sim sweeps/mismatch_tone.toml tone`,
-extracted core), the run of design-review finding DR10:
+every block extracted, the circuit of the results table), the run of
+design-review finding DR10:
 
 | corner | THD, nominal (dBc) | THD over the samples (dBc) | gain over the samples (dB) |
 |---|---|---|---|
-| slow_cold | -55.8 | -53.6 to -38.8 | -0.12 to +0.59 |
-| fast_cold | -55.7 | -52.7 to -40.0 | +0.20 to +0.74 |
+| slow_cold | -55.8 | -55.5 to -38.4 | -0.14 to +0.96 |
+| fast_cold | -52.4 | -54.6 to -39.3 | +0.61 to +1.51 |
 
-Two of the twenty samples miss -40 dBc: -38.8 dBc at slow_cold, sample 3,
-and -40.0 dBc at fast_cold, sample 3 (-39.98 dBc). Both are second harmonic.
-An analysis by device group found it mostly in the imbalance of OTA2's and
-OTA_O's pairs, which the offsets of many groups leave at `x` and `out`,
-rather than in the offset between OTA3 and OTA1 alone that DR10 named. Three
-changes of loads, pairs and bias sources were run and none cleared every
-sample (see the design failures), so the miss stands in `signoff/pending` as
-out of reach with its best figure. The gain stays within ±2 dB in every
-sample.
+Two of the twenty samples miss -40 dBc: -38.43 dBc at slow_cold and
+-39.34 dBc at fast_cold, both sample 10; with the earlier bank as its
+schematic two of twenty missed as well (-38.8 dBc worst). Both are second
+harmonic. An analysis by device group found it mostly in the imbalance of
+OTA2's and OTA_O's pairs, which the offsets of many groups leave at `x` and
+`out`, rather than in the offset between OTA3 and OTA1 alone that DR10 named.
+Three changes of loads, pairs and bias sources were run and none cleared
+every sample (see the design failures), so the miss stands in
+`signoff/pending` as out of reach with its figures. The gain stays within
+±2 dB in every sample.
 
 `make crossings` runs each block's shortest bench once at crossings of the
 specification's ranges that are not corners of the limits file (`signoff sim
-sweeps/crossings.toml ac loops startup tuning`, extracted core): `ac` for the
-core and the bank at the 1 MHz code, `loops` for OTA_O and the bias loop,
-`startup` for the bias and vcm, and `tuning` for the bank at codes 0 and 31.
+sweeps/crossings.toml ac loops startup tuning`, every block extracted, the
+circuit of the results table): `ac` for the core and the banks at the 1 MHz
+code, `loops` for OTA_O and the bias loop, `startup` for the bias and vcm,
+and `tuning` for the banks at codes 0 and 31.
 
 | crossing | f0 (kHz) | Q | gain (dB) | phase margin (deg) | output pole (MHz) | settling (us) | f0 at code 0 / 31 (kHz) | Q shift (%) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C, passives bcs | 1080.2 | 0.992 | +0.21 | 91.1 | 22.6 | 1.46 | 151.3 / 1543.5 | 4.0 |
-| ff, 1.08 V, 85 C, passives wcs | 821.6 | 0.967 | -0.60 | 93.2 | 18.9 | 1.21 | 124.4 / 1162.6 | 9.2 |
-| ss, 1.32 V, -40 C, passives typical | 922.8 | 0.973 | +0.22 | 90.8 | 19.5 | 1.41 | 124.4 / 1329.9 | 5.0 |
-| ff, 1.32 V, 85 C, passives wcs | 848.2 | 0.965 | -0.62 | 92.9 | 19.7 | 0 | 127.5 / 1197.6 | 9.5 |
+| ss, 1.08 V, -40 C, passives bcs | 1094.8 | 0.995 | +0.17 | 87.8 | 24.4 | 2.25 | 153.7 / 1557.6 | 3.6 |
+| ff, 1.08 V, 85 C, passives wcs | 831.9 | 0.969 | +0.06 | 88.4 | 19.6 | 4.10 | 128.1 / 1176.0 | 9.4 |
+| ss, 1.32 V, -40 C, passives typical | 933.6 | 0.974 | +0.45 | 88.2 | 20.0 | 2.16 | 126.4 / 1341.3 | 4.7 |
+| ff, 1.32 V, 85 C, passives wcs | 857.7 | 0.965 | +0.25 | 88.3 | 20.0 | 3.26 | 131.4 / 1210.3 | 9.8 |
 
-Every figure meets the limit of its row. The ff, 1.08 V, 85 C crossing is the
-case of design-review finding DR17, and its cascodes hold. The Q shift over
-the codes comes within 0.5 points of 10 % at ff, 1.32 V, 85 C.
+Every figure meets the limit of its row, and none is missed. The ff, 1.08 V,
+85 C crossing is the case of design-review finding DR17, and its cascodes
+hold. The Q shift over the codes comes within 0.2 points of 10 % at ff,
+1.32 V, 85 C (9.5 points with the earlier bank), the smallest margin of the
+crossings. At code 13 the output pole stays at 15.3 MHz or above.
 
 With both inputs moved off `vcm` (design-review finding DR3, `signoff sim
-sweeps/crossings.toml ac` and `tone` with `icm`, extracted core):
+sweeps/crossings.toml ac` and `tone` with `icm`, same circuit):
 
 | corner, input common mode | f0 (kHz) | Q | ac gain (dB) | THD, 10 mV (dBc) | tone gain (dB) |
 |---|---|---|---|---|---|
-| slow_cold, vcm + 50 mV | 741.0 | 0.966 | +0.33 | -55.3 | +0.35 |
-| slow_cold, vcm - 50 mV | 741.0 | 0.966 | -0.08 | -56.4 | -0.07 |
-| fast_cold, vcm + 50 mV | 1223.5 | 0.981 | +0.58 | -55.2 | +0.61 |
-| fast_cold, vcm - 50 mV | 1223.4 | 0.981 | +0.20 | -56.3 | +0.22 |
+| slow_cold, vcm + 50 mV | 750.6 | 0.968 | +0.37 | -55.4 | +0.40 |
+| slow_cold, vcm - 50 mV | 750.6 | 0.968 | -0.07 | -56.2 | -0.05 |
+| fast_cold, vcm + 50 mV | 1231.3 | 0.982 | +1.06 | -52.1 | +1.10 |
+| fast_cold, vcm - 50 mV | 1231.3 | 0.982 | +0.66 | -52.7 | +0.68 |
 
-The common mode moves the gain by about 0.4 dB and nothing else. At f0 code 2
-the tone's gain reaches +1.87 dB at fast_cold with the inputs at vcm + 50 mV
-and THD stays at -50.1 dBc or below; at Q code 0 THD stays at -52.1 dBc or
-below (same runs).
+The common mode moves the gain by about 0.4 dB and nothing else. With the
+inputs at vcm + 50 mV at fast_cold, THD at 10 mV comes within 0.1 dB of the
+-52 dBc of `thd_margin`. At f0 code 2 THD stays at -47.2 dBc or below, and at
+Q code 0 at -50.0 dBc or below (same runs).
 
 ### Drawn core
 
@@ -408,28 +434,29 @@ copies as the control logic does. `make model` compiles it with OpenVAF, and
 `[spice] osdi` in `signoff/salquad.toml` loads it. The `model` bench cuts
 each block out of the extracted core, runs it alone at the corner, loads the
 figures into the model, and compares the model's band-pass f0 with the whole
-circuit in transistors at the same corner. The table comes from `signoff sim
-signoff/salquad.toml model` at the five corners with every block drawn and
-extracted, at the commit that gives the bench's transistor runs the KLU
-solver.
+circuit in transistors at the same corner. A block's cut stops at its tail,
+where the bank's switches sit, and its run feeds the tail from a schematic
+bank. The table comes from the `model` bench of the run of the results table.
 
 | corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
 |---|---|---|---|---|---|
-| tt | 958.9 | 953.1 | 0.60 % | 0.972 | 0.976 |
-| slow_cold | 743.8 | 740.4 | 0.46 % | 0.968 | 0.969 |
-| slow_hot | 758.4 | 753.5 | 0.65 % | 0.966 | 0.971 |
-| fast_cold | 1228.9 | 1221.2 | 0.63 % | 0.982 | 0.985 |
-| fast_hot | 1230.6 | 1212.4 | 1.50 % | 0.988 | 1.002 |
+| tt | 971.1 | 966.4 | 0.49 % | 0.972 | 0.973 |
+| slow_cold | 753.2 | 750.6 | 0.35 % | 0.968 | 0.968 |
+| slow_hot | 773.9 | 769.7 | 0.55 % | 0.967 | 0.969 |
+| fast_cold | 1237.0 | 1231.3 | 0.46 % | 0.982 | 0.982 |
+| fast_hot | 1246.6 | 1231.2 | 1.25 % | 0.991 | 0.999 |
 
 Two records run on the model (each a make target on two cores, tables in
 `build/sweeps/`). `make model-thd` gives THD at f0 against the input
-amplitude: -59.4 dBc at 10 mV and -41.0 dBc at 30 mV at slow_cold, the worst
-corner. At 40 mV the cold corners exceed -40 dBc (-36.3 dBc at slow_cold), and
-at 50 mV only the two hot corners stay within it. The model has
-no second harmonic, so it reads 4 to 5 dB better than the transistors' `tone`
-bench at 10 mV. `make trim-table` runs the 27 C trim on the model, with new
-block runs at every code and temperature: it picks codes 19 (tt), 27 (slow)
-and 13 (fast), and f0 stays within 1.81 % of 1 MHz from -40 C to 85 C.
+amplitude, on the circuit of the results table: -56.3 dBc at 10 mV and
+-37.3 dBc at 30 mV at fast_cold, the worst corner, and -61.4 and -42.4 dBc at
+tt. At 30 mV both cold corners exceed -40 dBc, and at 40 mV only slow_hot
+stays within it. The model has no second harmonic, so it reads 4 dB to 7 dB
+better than the transistors' `tone` bench at 10 mV. `make trim-table` runs the
+27 C trim on the model, with new block runs at every code and temperature: it
+picks codes 19 (tt), 27 (slow) and 13 (fast), the codes that the transistors'
+`trim` bench picks, and f0 stays within 1.16 % of 1 MHz from -40 C to 85 C.
+Both tables are in the datasheet.
 Both tables are in the datasheet.
 
 ### Control block
@@ -454,8 +481,8 @@ window at every corner (own row `ctrl_in_circuit`).
 | inp, inn | input | differential input, common mode vcm ± 50 mV from a driver referenced to `vcm` |
 | out | output | filter output about `vcm`, for a 2 pF next stage |
 | vcm | output | reference for the driver and the next stage, DC only |
-| f0_0 to f0_4 | input | f0 code, the tails are (code + 2) units, code 18 is the untrimmed 1 MHz code (953 kHz at tt, every block extracted) |
-| q_0 to q_2 | input | Q code, OTA3's and OTA_A's tails are the f0 tail times (q + 1) / 4, code 3 gives Q = 1 |
+| f0_0 to f0_4 | input | f0 code, every tail is (code + 2) stripes of its bank, code 18 is the untrimmed 1 MHz code (966 kHz at tt, every block extracted) |
+| q_0 to q_2 | input | Q code, OTA3's and OTA_A's stripes carry (q + 1) / 4 of a unit, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |
 | pd | input | power-down, high for off |
 

@@ -81,8 +81,8 @@ current values of the other two. `rst_n` low sets the reset values at once.
 
 | field | bits | reset | function |
 |---|---|---|---|
-| f0_code | 5 | 18 | every f0 tail is (f0_code + 2) units, 18 is the 1 MHz code before trim |
-| q_code | 3 | 3 | OTA3's and OTA_A's tails are the f0 tail times (q_code + 1) / 4, 3 gives Q = 1 |
+| f0_code | 5 | 18 | every f0 tail is (f0_code + 2) stripes of a bank, 18 is the 1 MHz code before trim |
+| q_code | 3 | 3 | OTA3's and OTA_A's stripes carry (q_code + 1) / 4 of a unit, 3 gives Q = 1 |
 | mode | 3 | 1 (BP) | response, decoded into the copy enables |
 
 | mode | response | enables asserted | current into out |
@@ -97,30 +97,27 @@ current values of the other two. `rst_n` low sets the reset values at once.
 f0 rises with the code, but less than in proportion to (code + 2) at the
 upper codes, where the pairs leave weak inversion. The `trim` bench of the
 sign-off run under "Electrical characteristics" gives these f0 values at tt
-and 27 C (every block extracted), and its `ac` bench gives 953.1 kHz at code
+and 27 C (every block extracted), and its `ac` bench gives 966.4 kHz at code
 18.
 
-| f0 code | 0 | 15 | 19 | 20 | 21 | 23 | 31 |
+| f0 code | 0 | 15 | 17 | 18 | 19 | 23 | 31 |
 |---|---|---|---|---|---|---|---|
-| f0 at tt (kHz) | 135.8 | 845.8 | 987.9 | 1022.2 | 1055.2 | 1120.0 | 1355.6 |
+| f0 at tt (kHz) | 138.5 | 856.8 | 930.7 | 966.4 | 1001.5 | 1134.7 | 1372.0 |
 
 ![f0 against the f0 code at tt](plot_tuning.png)
 
-The curve comes from the `tuning` bench at tt on the extracted core, as run by
-`make plots` at the commit of the earlier plots, with the bias, vcm generator
-and tail bank as schematics; it was not drawn again with every block drawn.
+The curve comes from the `tuning` bench at tt, every block extracted, as run
+by `make plots` on the circuit of the sign-off run.
 
-The Q code also scales the gain at f0, because OTA_A's tail is a copy of
-OTA3's bank. The figures below come from the `ac` bench at tt with each Q
-code (`signoff sim signoff/salquad.toml ac`, extracted core) at the commit
-"Core wiring cut, series resistors and bias resistor recentred, output OTA
-bank at 26 fingers a step, dead-loop start-up bench, design review and
-failure notes", whose design is that of the sign-off run.
+The Q code also scales the gain at f0, because OTA_A's tail sits on OTA3's
+line `ibq`. The figures below come from the `ac` bench at tt with each Q code
+(`signoff sim signoff/salquad.toml ac --corner tt --at qcode=0,...,7`, every
+block extracted, the circuit of the sign-off run).
 
 | Q code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Q | 2.85 | 1.64 | 1.20 | 0.97 | 0.83 | 0.73 | 0.66 | 0.60 |
-| H at f0 (dB) | -10.8 | -5.2 | -2.2 | -0.2 | +1.2 | +2.3 | +3.2 | +3.9 |
+| Q | 2.72 | 1.60 | 1.19 | 0.97 | 0.84 | 0.74 | 0.67 | 0.61 |
+| H at f0 (dB) | -10.1 | -4.6 | -1.8 | +0.1 | +1.5 | +2.6 | +3.5 | +4.1 |
 
 ## Electrical characteristics
 
@@ -197,8 +194,8 @@ The run salquad_dac ends in PASS. It simulates salquad_dac extracted.
 
 The run salquad_top ends in PASS. It simulates salquad extracted.
 
-In an "extracted blocks" row, the bias, the `vcm` generator, the tail bank
-and the core, each drawn by the project's gdstk script and extracted by
+In an "extracted blocks" row, the bias, the `vcm` generator and the core
+with its tail banks, each drawn by the project's gdstk script and extracted by
 Magic (wiring capacitance, no wire resistance), are simulated inside the
 whole filter, and the lines between them carry wire loads taken from the
 extraction of the drawn top. The `responses` row compares the five responses
@@ -238,19 +235,21 @@ extracted, the sign-off run):
 
 | corner | BP (reset) | LP | HP | BS | AP | AP, f0 code 13, Q code 4 | control errors |
 |---|---|---|---|---|---|---|---|
-| tt | 139.4 | 139.4 | 158.9 | 174.7 | 171.0 | 147.5 | 0 |
-| slow_cold | 78.7 | 78.8 | 89.1 | 98.0 | 96.3 | 83.3 | 0 |
-| slow_hot | 133.7 | 133.6 | 149.5 | 165.1 | 165.0 | 142.7 | 0 |
-| fast_cold | 134.1 | 134.2 | 156.0 | 170.7 | 163.4 | 140.7 | 0 |
-| fast_hot | 225.9 | 225.8 | 258.6 | 284.2 | 277.1 | 238.9 | 0 |
+| tt | 154.7 | 154.7 | 175.8 | 191.9 | 186.9 | 164.6 | 0 |
+| slow_cold | 88.8 | 88.9 | 100.4 | 109.5 | 106.8 | 94.5 | 0 |
+| slow_hot | 148.5 | 148.5 | 165.5 | 181.6 | 180.6 | 159.4 | 0 |
+| fast_cold | 149.0 | 149.0 | 172.8 | 187.6 | 178.6 | 157.1 | 0 |
+| fast_hot | 247.4 | 247.4 | 282.3 | 308.4 | 299.6 | 262.8 | 0 |
 
-The specification limits the power at tt only. At fast_hot the band-stop
-response draws 284.2 uW. The load of f0 code 13 and Q code 4 lowers the
-all-pass power by the ratio of the tails (0.86 at tt), which shows that the
-loaded code reached the tail bank. In the 2 us after a mode change, `out`
-moves up to 140 mV from `vcm` at tt and up to 448 mV at slow_cold
-(`mode_step_mv` of the same runs). No row limits this step, and a system that
-switches the response must wait for the filter to settle.
+The specification limits the power at tt only, where the band-stop response
+draws 191.9 uW, 8.1 uW under the limit; about 12 uW of it feed the `ibq` and
+`ibo` diodes. At fast_hot the band-stop response draws 308.4 uW. The load of
+f0 code 13 and Q code 4 lowers the all-pass power by the ratio of the tails
+(0.88 at tt), which shows that the loaded code reached the banks. In the 2 us
+after a mode change, `out` moves up to 72 mV from `vcm` at tt and up to
+426 mV at slow_cold (`mode_step_mv` of the same runs). No row limits this
+step, and a system that switches the response must wait for the filter to
+settle.
 
 ![Band-pass response at the five corners](plot_bandpass.png)
 
@@ -259,10 +258,8 @@ switches the response must wait for the filter to settle.
 ![Output noise density at tt](plot_noise.png)
 
 These three curves come from the `ac` bench at the five corners and from the
-`responses` and `noise` benches at tt, on the extracted core with the bias,
-vcm generator and tail bank as schematics, as run by `make plots` at the
-commit of the earlier plots; they were not drawn again with every block
-drawn.
+`responses` and `noise` benches at tt, every block extracted, as run by `make
+plots` on the circuit of the sign-off run.
 
 ## Supply rejection
 
@@ -274,20 +271,41 @@ block extracted, the sign-off run):
 
 | corner | at f0 (dB) | at 10 kHz (dB) | DC offset of `out` against `vcm` (mV) |
 |---|---|---|---|
-| tt | 33.72 | 48.80 | -4.85 |
-| slow_cold | 34.33 | 49.94 | -3.71 |
-| slow_hot | 33.68 | 41.83 | -7.58 |
-| fast_cold | 33.34 | 55.13 | -2.65 |
-| fast_hot | 33.25 | 47.71 | -3.75 |
+| tt | 29.31 | 49.01 | -4.20 |
+| slow_cold | 29.17 | 49.91 | -3.40 |
+| slow_hot | 30.11 | 40.65 | -6.67 |
+| fast_cold | 28.60 | 55.28 | -2.28 |
+| fast_hot | 28.50 | 48.40 | -2.46 |
 
 The rejection at 10 kHz meets 40 dB at every corner, and the rejection at f0
-misses it by up to 6.7 dB (listed under "What is not covered"). OTA_O's
+misses it by up to 11.5 dB (listed under "What is not covered"). OTA_O's
 mirror is cascoded on a gate line `vcaso` of its own, and the bias's PMOS
 gate line is decoupled to `vdd` by 6 pF, so the offset of `out` stays at
--5.31, -4.85 and -4.46 mV at 1.08, 1.2 and 1.32 V at tt (`psrr --at
+-4.67, -4.20 and -3.80 mV at 1.08, 1.2 and 1.32 V at tt (`psrr --at
 vdd=...`), where it followed the supply from 3.3 to 14.4 mV before. With
-`out` held 30 mV above `vcm` at slow_cold the rejection is 33.15 dB at f0 and
-56.09 dB at 10 kHz (`psrr --at outmv=30`).
+`out` held 30 mV above `vcm` at slow_cold the rejection is 28.78 dB at f0 and
+56.52 dB at 10 kHz (`psrr --at outmv=30`), and OTA_O's mirror devices and
+cascodes keep 187 mV to 282 mV across them, at least 99 mV above their
+saturation voltage.
+
+## Power-down
+
+With `pd` high the IP draws (`powerdown` bench, every block extracted, the
+IP on its own supply source and the pin drivers on theirs, averaged over
+4 us after the supply ramp):
+
+| corner | supply current with `pd` high (uA) | gain at f0 within 2 dB after `pd` falls (us) |
+|---|---|---|
+| tt | 0.039 | 2.38 |
+| slow_cold | 0.015 | 4.31 |
+| slow_hot | 0.058 | 3.34 |
+| fast_cold | 0.038 | 1.64 |
+| fast_hot | 0.560 | 1.50 |
+
+The own row `pd_current` limits the current to 1 uA at tt, and `pd_start`
+the start to 20 us at every corner. The start time runs from the release of
+`pd` through its pin driver until a 10 mV tone at f0 on the 1 MHz code stays
+within 2 dB of its settled amplitude at `out`.
 
 ## Verilog-A model
 
@@ -309,9 +327,10 @@ parameters below. Every node voltage is taken against `vcm`.
 | mode | 0 LP, 1 BP, 2 HP, 3 BS, 4 AP, 5 to 7 mute, decoded as in `salquad_ctrl` |
 
 The `model` bench takes the parameters from block runs at the corner of the
-run, with the bias, the `vcm` generator and the tail bank as transistors. Each
+run, with the bias, the `vcm` generator and a tail bank as transistors. Each
 OTA and the follower are cut out of the extracted core (every device on one
-of the block's own nets or on its tail, with the capacitors on those nets)
+of the block's own nets, and its own devices on its tail, with the capacitors
+on those nets)
 and run alone with their terminals held. gm, the copy ratios and af come from
 the currents at 1 kHz, the lags from their phase at 1 MHz, the resistances and
 capacitances from the terminal admittances at 1 MHz, and vl from the peak
@@ -322,18 +341,18 @@ finds f0 and Q of each as the `ac` bench does.
 
 | corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
 |---|---|---|---|---|---|
-| tt | 958.9 | 953.1 | 0.60 % | 0.972 | 0.976 |
-| slow_cold | 743.8 | 740.4 | 0.46 % | 0.968 | 0.969 |
-| slow_hot | 758.4 | 753.5 | 0.65 % | 0.966 | 0.971 |
-| fast_cold | 1228.9 | 1221.2 | 0.63 % | 0.982 | 0.985 |
-| fast_hot | 1230.6 | 1212.4 | 1.50 % | 0.988 | 1.002 |
+| tt | 971.1 | 966.4 | 0.49 % | 0.972 | 0.973 |
+| slow_cold | 753.2 | 750.6 | 0.35 % | 0.968 | 0.968 |
+| slow_hot | 773.9 | 769.7 | 0.55 % | 0.967 | 0.969 |
+| fast_cold | 1237.0 | 1231.3 | 0.46 % | 0.982 | 0.982 |
+| fast_hot | 1246.6 | 1231.2 | 1.25 % | 0.991 | 0.999 |
 
 The row `model_f0` allows 4 %. The model sits above the extracted circuit at
 every corner, most at fast_hot, where the lag of the drawn mirrors is largest
-against the loop. The figures come from `signoff sim signoff/salquad.toml
-model` at the five corners, every block extracted, at the commit that gives
-the bench's transistor runs the KLU solver (Design failures, "Model bench
-stalled on a block run").
+against the loop. The figures come from the `model` bench of the sign-off
+run. A block's cut stops at its tail, where the bank's switches sit, and
+keeps the block's own devices on it (Design failures, "Model bench cut lost
+the blocks' own devices on the tail").
 
 The planted circuit fault `follower_gain_doubled` draws the follower's z1
 mirror device twice as wide. On a patched copy, the `model` bench at tt gives
@@ -344,27 +363,25 @@ above them, and the sign-off run catches the fault by `q_nominal` (Q from
 ![Band-pass response of the model and the transistors at tt](plot_model.png)
 
 The table below is a record of `make model-thd` (`signoff sim sweeps/model.toml
-model_thd` at the five corners, 163 s on two cores, extracted core with the
-bias, vcm generator and tail bank as schematics, at the commit of the earlier
-sign-off run), which runs the model from the same block runs for 16 periods
-of a tone at its own f0, after 20 periods of settling, and takes harmonics 2
-to 9; it was not run again with every block drawn. The model's pairs are
-symmetric, so it gives only odd harmonics. The transistors also give second
-harmonic: at 10 mV the `tone` bench gave -55.7 dBc at fast_cold and -59.7 dBc
-at tt with the bank as its schematic, 4 dB and 5 dB worse than the model, and
-gives -45.1 dBc and -48.9 dBc with every block drawn (sign-off run), where
-the drawn tail bank's capacitance adds second harmonic (Design failures,
-"Tail line of OTA3 loaded by the drawn tail bank"). At 30 mV the transistors
-give -33.0 dBc at fast_cold and -35.9 dBc at slow_cold with every block
-drawn, against -41.1 dBc and -41.0 dBc on the model.
+model_thd` at the five corners, 134 s on two cores, every block extracted,
+the circuit of the sign-off run), which runs the model from the same block
+runs for 16 periods of a tone at its own f0, after 20 periods of settling,
+and takes harmonics 2 to 9. The model's pairs are symmetric, so it gives
+only odd harmonics. The transistors also give second harmonic: at 10 mV the
+`tone` bench gives -52.4 dBc at fast_cold and -54.5 dBc at tt (sign-off run),
+4 dB and 7 dB worse than the model, and at 30 mV -35.6 dBc at fast_cold and
+-38.1 dBc at slow_cold, against -37.3 dBc and -38.4 dBc on the model. Against
+the record with the earlier tail bank, the model reads 2 dB to 4 dB worse,
+because Gm_o and with it OTA_O's linear range are about 5 % smaller (283.9 uS
+at tt against the earlier 292 uS in `loops`), while H is about 0.3 dB higher.
 
 | corner | model f0 (kHz) | 5 mV (dBc) | 10 mV (dBc) | 20 mV (dBc) | 30 mV (dBc) | 40 mV (dBc) | 50 mV (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 958.9 | -76.7 | -64.7 | -52.9 | -46.2 | -41.5 | -37.9 |
-| slow_cold | 743.74 | -71.3 | -59.4 | -47.7 | -41.0 | -36.3 | -32.5 |
-| slow_hot | 758.5 | -82.1 | -70.2 | -58.4 | -51.8 | -47.4 | -44.1 |
-| fast_cold | 1228.8 | -71.4 | -59.4 | -47.7 | -41.1 | -36.4 | -32.5 |
-| fast_hot | 1231.4 | -80.8 | -68.8 | -56.9 | -50.1 | -45.4 | -41.7 |
+| tt | 971.1 | -73.4 | -61.4 | -49.4 | -42.4 | -37.4 | -33.4 |
+| slow_cold | 753.23 | -69.2 | -57.2 | -45.3 | -38.4 | -33.4 | -29.2 |
+| slow_hot | 773.95 | -78.2 | -66.2 | -54.3 | -47.5 | -42.7 | -39.0 |
+| fast_cold | 1237 | -68.3 | -56.3 | -44.4 | -37.3 | -32.2 | -27.9 |
+| fast_hot | 1246.6 | -76.0 | -64.0 | -51.9 | -44.9 | -39.8 | -35.9 |
 
 ![THD against input amplitude on the model](plot_thd.png)
 
@@ -439,32 +456,31 @@ two slow corners run the same search, as do the two fast ones.
 
 | process, supply, passives | code | f0 at 27 C (kHz) | f0 at -40 C (kHz) | f0 at 85 C (kHz) | error |
 |---|---|---|---|---|---|
-| tt, 1.2 V, typical | 19 | 987.9 | 981.7 | 980.5 | 1.95 % |
-| ss, 1.08 V, wcs | 28 | 1007.4 | 1002.0 | 995.5 | 0.74 % |
-| ff, 1.32 V, bcs | 13 | 985.2 | 976.6 | 981.9 | 2.34 % |
+| tt, 1.2 V, typical | 19 | 1001.5 | 991.6 | 997.1 | 0.84 % |
+| ss, 1.08 V, wcs | 27 | 999.6 | 989.4 | 991.3 | 1.06 % |
+| ff, 1.32 V, bcs | 13 | 996.1 | 984.8 | 996.8 | 1.52 % |
 
-Codes 19 and 20 lie 3.5 % apart at tt, so quantisation alone leaves up to
-about 1.7 % there (`trim` of the sign-off run). The specification's limit after trim is 8 %, and 5 % in its
-stretch row.
+Codes 18 and 19 lie 3.6 % apart at tt, so quantisation alone leaves up to
+about 1.8 % there (`trim` of the sign-off run). The specification's limit
+after trim is 8 %, and 5 % in its stretch row.
 
 The same search on the Verilog-A model is a record of `make trim-table`
-(`signoff sim sweeps/model.toml model_trim` at the five corners, 1282 s on
-two cores). At each code and temperature the model takes new block runs, so
-the table follows the transistors' own tails and temperature coefficients.
-As in the `trim` bench, the two slow and the two fast corners run the same
-search.
+(`signoff sim sweeps/model.toml model_trim` at the five corners, 994 s on two
+cores, the circuit of the sign-off run). At each code and temperature the
+model takes new block runs, so the table follows the transistors' own tails
+and temperature coefficients. As in the `trim` bench, the two slow and the
+two fast corners run the same search.
 
 | corner (process and supply) | code | f0 at -40 C (kHz) | f0 at 27 C (kHz) | f0 at 85 C (kHz) | worst error (%) |
 |---|---|---|---|---|---|
-| tt | 19 | 986.4 | 994.2 | 989.5 | 1.36 |
-| slow_cold | 27 | 982.7 | 990.9 | 982.7 | 1.73 |
-| slow_hot | 27 | 982.7 | 990.9 | 982.7 | 1.73 |
-| fast_cold | 13 | 981.9 | 992.5 | 995.8 | 1.81 |
-| fast_hot | 13 | 981.9 | 992.5 | 995.8 | 1.81 |
+| tt | 19 | 995.3 | 1006.5 | 1004.5 | 0.65 |
+| slow_cold | 27 | 993.5 | 1005.6 | 998.6 | 0.65 |
+| slow_hot | 27 | 993.5 | 1005.6 | 998.6 | 0.65 |
+| fast_cold | 13 | 988.4 | 1001.4 | 1008.1 | 1.16 |
+| fast_hot | 13 | 988.4 | 1001.4 | 1008.1 | 1.16 |
 
-The model picks the transistors' code at tt and at the fast corners, and one
-code lower at the slow corners, where its f0 sits about 0.4 % above the
-extracted core.
+The model picks the transistors' code at every corner, with f0 about 0.5 %
+above the extracted circuit.
 
 ## Changes from the published design
 
@@ -555,10 +571,11 @@ start-up.
 
 | item | state | best figure so far |
 |---|---|---|
-| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (extracted core, the bias, vcm generator and tail bank as schematics; not run again with the drawn bank, which moved the nominal THD at fast_cold from -55.7 dBc to -45.1 dBc, so more samples may miss now). The second harmonic comes mostly from the imbalance of OTA2's and OTA_O's pairs, which the offsets of many device groups leave, and three recorded changes of loads, pairs and bias sources did not clear it (Design failures, "Second harmonic under mismatch, by device group") | -38.8 dBc at slow_cold and -39.98 dBc at fast_cold, both sample 3 |
-| THD at 30 mV (stretch row) | missed at tt and the cold corners since the tail bank is drawn | -32.98 dBc at fast_cold, -35.94 dBc at slow_cold, -37.70 dBc at tt (`tone`, every block extracted) |
-| supply rejection at f0 (own row) | 6.7 dB short of 40 dB after three recorded attempts (Design failures, "Supply passed to the output by OTA_O's mirror"); the rest is spread over the core OTAs' own supply paths | 33.25 dB at fast_hot, 33.72 dB at tt (`psrr`, every block extracted) |
-| supply power away from tt | the specification limits power at tt only, and no row judges the other corners | 284.2 uW (BS) at fast_hot, 98.0 uW at slow_cold (`power`, every block extracted, logic included) |
+| THD at 10 mV over mismatch | 2 of 20 samples of `make mismatch-tone` miss -40 dBc (every block extracted, the circuit of the sign-off run). The second harmonic comes mostly from the imbalance of OTA2's and OTA_O's pairs, which the offsets of many device groups leave, and three recorded changes of loads, pairs and bias sources did not clear it (Design failures, "Second harmonic under mismatch, by device group") | -38.43 dBc at slow_cold and -39.34 dBc at fast_cold, both sample 10 |
+| THD at 30 mV (stretch row) | missed at tt and the cold corners | -35.56 dBc at fast_cold, -38.08 dBc at slow_cold, -40.26 dBc at tt (`tone`, every block extracted) |
+| supply rejection at f0 (own row) | 11.5 dB short of 40 dB after three recorded attempts (Design failures, "Supply passed to the output by OTA_O's mirror" and "Supply rejection at f0 fell with the banks in the core"); `vcm`'s coupling to `vcasp` and `vdd` in the core takes about 4 dB, and the rest is spread over the core OTAs' own supply paths | 28.50 dB at fast_hot, 29.31 dB at tt (`psrr`, every block extracted) |
+| supply power away from tt | the specification limits power at tt only, and no row judges the other corners | 308.4 uW (BS) at fast_hot, 109.5 uW at slow_cold (`power`, every block extracted, logic included) |
+| OTA_O's tail ratio | an `ibo` stripe runs in moderate inversion near the edge of saturation, so OTA_O's tail is 3 % to 9 % under its intended 6.5 units a step | 5.95 of 6.5 at fast_hot (`dac_steps`) |
 | control logic in the other benches | only `power` runs the synthesised logic, because it costs 4 to 5 minutes a corner, and every other bench sets the codes and enables through pin drivers | |
 
 Every drawn block and the analog top pass the kit's DRC without its density
