@@ -182,6 +182,16 @@ saturation voltage. The `loops` bench at slow_cold (phase margin in the
 results table) runs with `out` at its own offset and was not run with the
 shift.
 
+### Power-down
+
+With `pd` high the IP draws 0.039 uA at tt, 0.015 uA at slow_cold, 0.058 uA
+at slow_hot, 0.038 uA at fast_cold and 0.560 uA at fast_hot (`powerdown`,
+every block extracted, the run of the results table, the IP on its own
+supply source and the pin drivers on theirs). After `pd` falls, the bias
+starts through its own start-up and a 10 mV tone at f0 reaches 2 dB of its
+settled amplitude at `out` in 2.38 us at tt and 4.31 us at slow_cold, the
+slowest corner.
+
 ### Supply, Q code and f0 code
 
 f0 at the 1 MHz code at tt is 949.4, 966.4 and 982.4 kHz at 1.08, 1.2 and
@@ -579,6 +589,8 @@ ramp, the reset and each load edge, and 50 ns elsewhere: at tt its figure
 moved by 0.0001 uW and its ngspice time fell from 268 s to 145 s. The `tone`
 bench's step ceiling is 0.008 / f0, where 0.004 / f0 gave THD within 0.01 dB
 at tt on the schematic, in 22 s against 36 s.
+The `tuning` bench keeps its length: half the AC points gave 76 s against
+72 s, because its 32 operating points take the time.
 
 Run the tests of the measurement code:
 
