@@ -135,6 +135,8 @@ def source(folder, bench):
         elif len(kinds) == 1:
             (name, extracted), = kinds.items()
             kind = f"extracted {name}" if extracted else f"{name} schematic"
+        elif kinds and all(kinds.values()):
+            kind = "extracted " + " and ".join(sorted(kinds))
         else:
             continue
         return f"{AGAINST[bench]} {kind}" if bench in AGAINST else kind

@@ -116,6 +116,24 @@ def test_one_drawn_block(tmp_path):
     assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == "extracted salquad_vcm"
 
 
+def test_drawn_cells_of_one_configuration(tmp_path):
+    case = copy_case(tmp_path)
+    cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("".join(f"* {name}, extracted by Magic\n.subckt {name} a b\n.ends {name}\n"
+                             for name in ("salquad_dac_ref", "salquad_bank")))
+    assert rows(table(case, ["filter"], case / "runs"))["f0_untrimmed"][-1] == \
+        "extracted salquad_bank and salquad_dac_ref"
+
+
+def test_drawn_and_schematic_cells_without_a_core_fail(tmp_path):
+    case = copy_case(tmp_path)
+    cells = case / "runs" / "filter" / "spec" / "ac" / "tt" / "cells.spice"
+    cells.write_text("* salquad_bank, extracted by Magic\n.subckt salquad_bank a b\n.ends salquad_bank\n"
+                     "* salquad_dac_ref: diodes\n.subckt salquad_dac_ref a b\n.ends salquad_dac_ref\n")
+    with pytest.raises(TableError, match="no netlist of bench ac"):
+        table(case, ["filter"], case / "runs")
+
+
 def test_stretch_note_with_colon(tmp_path):
     case = copy_case(tmp_path)
     report = case / "runs" / "filter" / "report.json"

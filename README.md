@@ -578,7 +578,8 @@ print the open items:
     make signoff
 
 On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
-signoff) took «CI_TIME» s on eight cores at the commit «CI_COMMIT», the run
+signoff) took 1236 s on eight cores at the commit "README: power-down
+figures at every corner, the tuning bench's length", the run
 of the results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
 `psrr_f0` as its only open item, and the five other configurations in
 `SIGNOFF PASS`. With the earlier tail bank drawn beside the core, whose
