@@ -252,3 +252,52 @@ results and netlists. The reviewer ran single devices on the kit's models.
      - A step-error row read from f0 measures the code's compression, 47.3 kHz a step at the low codes against 29.5 kHz at the top ones.
      - The bank cells keep their own configuration, and the step error is read from the tail currents.
      - ``dac_step_error`` on the bank cells at every corner (``signoff/salquad_dac.toml``), read from the tail currents. Covered.
+
+The I/Q mixer of the later release
+----------------------------------
+
+The plan's section on the I/Q mixer after the fourth-order channel and the
+phase of the chain was read by one reviewer who had the specification, the
+limits, the whole plan, the earlier findings and the project's README,
+datasheet and core netlists. Nothing of the mixer is built yet, so every
+test below is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR31
+     - serious
+     - The mixer's NMOS switches sit near threshold at the slow corners (VGS 0.51 V to 0.57 V), and a 1 um / 0.13 um switch has 84 kohm at slow_cold, more than an 80 kohm path resistor.
+     - Switches sized at slow_cold for 5 % of R with ``out`` 30 mV above ``vcm``, or gates lifted above ``vdd``, with the on-resistance counted in R.
+     - Conversion gain and phase rows at every corner, with ``out`` held 30 mV above ``vcm`` at slow_cold. Not built yet (I/Q mixer).
+   * - DR32
+     - serious
+     - A node shared between one resistor and the switches hands charge from path to path every period, which scales I + jQ by 1 / (1 + a + j a) and moves the phase by several degrees with rppd and the junctions.
+     - Each path has its own resistor after its switch, and the switches sit at ``out``.
+     - The phase row at every corner and its spread over the passives' corners. Not built yet (I/Q mixer).
+   * - DR33
+     - serious
+     - Four paths pass every odd harmonic by 1/n, so the chain rejects the excitation's third harmonic by 38.6 dB in fourth order and 18.6 dB in second order.
+     - Eight paths weighted 1 : sqrt 2 : 1, or a stated limit on the excitation's harmonics, with rejection rows at 3 f0 and 5 f0.
+     - Rejection rows at 3 f0 and 5 f0 in second and fourth order. Not built yet (I/Q mixer).
+   * - DR34
+     - moderate
+     - The phase budget took the worst trim error as drift; the drift from 27 C is at most 1.18 %, and the mixer's window weighting adds its own share.
+     - The drift budgeted from the calibration temperature, with the mixer's terms in the sum.
+     - The chain's phase over temperature after a calibration at 27 C. Not built yet (I/Q mixer).
+   * - DR35
+     - moderate
+     - A short baseband time constant leaves ripple on I and Q that an ADC not locked to the excitation clock aliases, and a sampler's load costs gain.
+     - N R C of 16 us, outputs read at the window boundaries or through a buffer, the ADC's input stated.
+     - A ripple row on I and Q, and the gain row with the stated ADC load. Not built yet (I/Q mixer).
+   * - DR36
+     - moderate
+     - A gap made by delaying each turn-on moves the window's centre, and a binary 2-bit count changes both bits at once, so skew closes a switch out of turn, which neither an RTL bench nor static timing sees.
+     - A Johnson or one-hot sequence, gaps symmetric about each window, and a gate-level bench with the flow's delays.
+     - Gate-level bench of the phase logic, and the phase row at every corner. Not built yet (I/Q mixer).
