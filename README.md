@@ -85,7 +85,7 @@ tt. The scale feeds of `ibq` (about 8 uA at Q code 3) and `ibo` (about 2 uA)
 raise the power at tt from 174.7 uW to 191.9 uW. The noise at slow_hot rose
 from 219.5 to 232.5 uVrms, the Q shift over the codes from 8.22 % to 8.52 %
 (fast_hot), the phase margin fell from 88.3 to 86.3 degrees, and the output
-pole stays at 16.3 MHz (slow_cold). The supply rejection at f0 fell from
+pole moved from 16.4 to 16.3 MHz (slow_cold). The supply rejection at f0 fell from
 33.25 dB to 28.50 dB at the worst corner (Design failures, "Supply rejection
 at f0 fell with the banks in the core").
 
