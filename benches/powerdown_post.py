@@ -1,17 +1,13 @@
-import os
 import sys
 
 import numpy as np
 
-from benches.tone_post import tone_frequency
-from salquad import rawfile, settle
+from benches.tone_post import tone_run
+from salquad import settle
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as log:
-        f0 = tone_frequency(log.read())
-    wave = rawfile.read(os.path.join(folder, "powerdown.raw"))
+    f0, wave = tone_run("powerdown.raw")
     time = np.real(wave["time"])
     supply = np.real(wave["v(vdd)"])
 

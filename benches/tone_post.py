@@ -17,11 +17,16 @@ def tone_frequency(log_text):
     return float(found[-1]) * 1e3
 
 
-def main():
+def tone_run(raw):
+    """The printed f0 and the waveforms of a raw file in the run folder."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
         f0 = tone_frequency(log.read())
-    wave = rawfile.read(os.path.join(folder, "tone.raw"))
+    return f0, rawfile.read(os.path.join(folder, raw))
+
+
+def main():
+    f0, wave = tone_run("tone.raw")
     time = np.real(wave["time"])
     out = np.real(wave["v(out)"])
     differential = np.real(wave["v(inp)"]) - np.real(wave["v(inn)"])

@@ -235,7 +235,7 @@ results and netlists. The reviewer ran single devices on the kit's models.
    * - DR27
      - moderate
      - Drawn as 4 um stripes the revision's banks come to about 1,272 devices for the top, about 1,850 s of CI, and two sections near 3,500 s.
-     - Banks of (code + 2) stripes on scaled lines, one bank cell placed seven times (the current follower takes two): 287 bank stripes and switches with dummies, under 500.
+     - Banks of (code + 2) stripes on scaled lines, one bank cell placed seven times (the current follower takes two): 45 extracted devices a bank and 106 for the reference, 421 in all with dummies and switch fingers, under 500.
      - Extracted device counts in the README: 45 a bank (dummies and switch fingers included), 421 for the seven banks and the reference, 1,134 for the top. ``.ci/run`` wall time in the README. Covered.
    * - DR28
      - moderate

@@ -670,3 +670,35 @@ both follow the supply, while only 6 pF holds ``vcm``; the core OTAs take
 as a signal. Setting ``vcm``'s tracks apart at the wide pitch in every row
 left 39.6 fF to ``vcasp`` and was taken back. The row stays listed as out of
 reach with its new figure, and the path is open.
+
+Planted Q-scale fault that the drawing could not build
+------------------------------------------------------
+
+The first planted fault for the new banks gave the ``ibq`` diode three
+reference diodes' worth of stripes (39) instead of four. Its build failed in
+the clean-clone run (``signoff run signoff/salquad.toml``, faults ``ERROR``),
+because ``layout/salquad_dac.py`` draws the reference's diodes in two rows
+turned about one centre, with room for one odd count in each row, and 13, 39
+and the pair of ``ibo`` need three. The next try, eight diodes' worth (104
+stripes), built, but the wider reference then overlapped its neighbours in
+the core, and the patched circuit gave no band-pass at all, so ``q_nominal``
+failed for a broken netlist and not for Q. The fault now moves the cascode
+of the fixed q-scale stripe in the bias from ``ibq`` to ``ibo``, which the
+bias's drawing takes as it is: Q rises to 1.19 to 1.20 at tt and slow_cold
+(``ac``, patched copy) and ``q_nominal`` catches it, as the clean-clone runs
+show.
+
+Output OTA's stripes near the edge of saturation
+------------------------------------------------
+
+An ``ibo`` stripe carries 6.5 units, 6.5 times the density of the other
+stripes, so it runs in moderate inversion, and OTA_O's tail sits at 0.17 V
+(slow_cold) to 0.30 V (fast_hot) while the 2-stripe diode sits at its own
+VGS. In the ``dac_steps`` bench (tails at 0.2 V) OTA_O's tail is 5.95 to 6.31
+times OTA1's instead of 6.5, and Gm_o is 277 uS at tt against 292 uS with the
+earlier bank of quarter-unit fingers (``loops``, every block extracted). The
+smaller Gm_o leaves the largest swing at ``out`` and sets the worst THD: 0.4
+dB of margin on ``thd_margin`` at fast_cold, and -35.6 dBc on the 30 mV
+stretch row. Two banks on a line of 3.25 units a stripe would halve the
+density, but a further bank row took the top over its 150,000 um2, and this
+is not mended.

@@ -108,9 +108,12 @@ bank gave as its schematic: OTA_O's smaller Gm_o (see "Drawn blocks and the
 analog top") raises its share of the distortion at the highest swing.
 
 On the schematic (`signoff sim signoff/salquad.toml ac tone --schematic`, the
-circuit of the table), f0 at the 1 MHz code spans 771.6 kHz (slow_cold) to
-1271.6 kHz (fast_cold), about 2.5 % above the extracted macro, and THD at
-10 mV is -49.6 dBc at slow_cold and -53.1 dBc at fast_cold.
+circuit of the table, five corners), f0 at the 1 MHz code spans 765.8 kHz
+(slow_cold) to 1262.0 kHz (fast_cold), about 2 % above the extracted macro,
+and THD at 10 mV is -49.7 dBc at slow_cold and -53.2 dBc at fast_cold. The
+schematic misses `thd_margin` at slow_cold, where the extracted macro gives
+-55.8 dBc, and `gain_code_28` at slow_hot (-2.08 dB), a row that the
+configuration runs at tt only; the rows are judged on the extracted macro.
 
 Each drawn block and the analog top pass their own configurations (DRC,
 LVS, their row; the top also its LEF and its planted fault, figures under
@@ -387,9 +390,10 @@ extract` of each cell, dummies included.
 The seven banks and the reference hold 421 of the core's extracted devices
 (45 a bank, dummies and switch fingers included), against 2,448 for the
 earlier tail bank, and the top holds 1,134 devices and 2,695 wiring
-capacitors against 3,111 devices on 321,727 um2. The `dac_steps` bench (the
-bank cells extracted, fed by the bias, tails held at 0.2 V, Q code 3) prints
-each tail's ratio to OTA1's at code 18:
+capacitors against 3,111 devices on 321,727 um2 (`signoff extract` of the
+layouts of the run of the results table). The `dac_steps` bench of that run
+(the bank cells extracted, fed by the bias, tails held at 0.2 V, Q code 3)
+prints each tail's ratio to OTA1's at code 18:
 
 | corner | t2 | t3 | ta | to (6.5 intended) | cfb |
 |---|---|---|---|---|---|
