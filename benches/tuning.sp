@@ -82,8 +82,15 @@ if low_code >= high_code
 end
 echo "q shift taken over codes $&low_code to $&high_code"
 
-* largest q shift against the 1 mhz code
-let q_ref = qf[18]
+* largest q shift against the code nearest 1 mhz at this corner
+let ref_code = high_code
+if high_code > 0
+  if abs(f0[high_code - 1] - 1000) < abs(f0[high_code] - 1000)
+    let ref_code = high_code - 1
+  end
+end
+let q_ref = qf[ref_code]
+echo "q taken against code $&ref_code"
 let q_shift_pct = 0
 let code = low_code
 while code <= high_code
