@@ -24,6 +24,8 @@ CORE_CELL = "salquad_core"
 FOLLOWER = "XF"
 OUTPUT = "XO"
 CAPACITORS = {"1": "n1", "2": "n2"}
+ZERO_CELL = "salquad_zero"
+ZERO = ROOT / "cells" / f"{ZERO_CELL}.spice"
 WIRED_NODES = {"cwn1": "n1", "cwn2": "n2", "cwx": "x", "cwo": "out"}
 
 # copy segments of each ota, with the enables that turn each on alone
@@ -424,9 +426,9 @@ def output_block(setting, folder):
 
 
 def capacitor_block(setting, folder, suffix):
-    """Capacitance and series resistance of one integrating capacitor branch."""
+    """Capacitance and series resistance of one integrating capacitor branch at the setting's f0 code."""
     node = CAPACITORS[suffix]
-    capacitor = resistor = None
+    capacitor = bank = None
     for line in core_lines():
         nodes, cell, params = split_instance(line)
         if cell == "cap_cmim" and nodes[0] == node:
@@ -436,16 +438,20 @@ def capacitor_block(setting, folder, suffix):
     middle = capacitor[0][1]
     for line in core_lines():
         nodes, cell, params = split_instance(line)
-        if cell == "rppd" and middle in nodes[:2]:
-            resistor = params
-    if resistor is None:
-        raise BenchError(f"{CORE}: no rppd from {middle}")
+        if cell == ZERO_CELL and nodes[0] == middle:
+            bank = nodes
+    if bank is None:
+        raise BenchError(f"{CORE}: no {ZERO_CELL} from {middle}")
+    ports = subckt_ports(ZERO_CELL, [ZERO])
+    if len(ports) != len(bank):
+        raise BenchError(f"{CORE}: {len(bank)} nodes for the {len(ports)} ports of {ZERO_CELL}")
+    outer = {"c": "m", "vss": "0"}
 
     stem = setting.tag + f"capacitor{suffix}"
     lines = setting.lines(f"Salquad model: capacitor c{suffix} with its series resistor, {setting.label}")
-    lines += setting.support(None) + [
+    lines += setting.support(None) + zero_lines(setting.netlist) + [
         f"XT o m cap_cmim {' '.join(capacitor[1])}",
-        f"XR m 0 0 rppd {' '.join(resistor)}",
+        f"XR {' '.join(outer.get(port, net) for port, net in zip(ports, bank))} {ZERO_CELL}",
         "eh oh 0 vcm 0 1",
         "vh oh o dc 0 ac 1",
         ".control",
@@ -458,6 +464,15 @@ def capacitor_block(setting, folder, suffix):
     data = vectors(folder, f"{stem}.raw")
     impedance = at(data, "v(o)", CAP_FREQ) / at(data, "i(vh)", CAP_FREQ)
     return {f"cc{suffix}": -1 / (2 * math.pi * CAP_FREQ * impedance.imag), f"rs{suffix}": impedance.real}
+
+
+def zero_lines(netlist):
+    """The zero bank's schematic, unless the netlist already defines it."""
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == ZERO_CELL:
+            return []
+    return [f".include {ZERO}"]
 
 
 def core_capacitors(netlist):

@@ -23,11 +23,11 @@ XF vdd vss x n1 out en_hp8 cfb vcasp vcasn salquad_cf
 * output resistor
 XO vdd vss vcm out to vcasp vcaso salquad_ota_out
 
-* integrating capacitors, 6 pf each, with a 2 kohm series rppd whose zero
-* cancels the lag that the follower and the ota mirrors keep at f0
+* integrating capacitors, 6 pf each, over a series resistor whose zero cancels the
+* lag that the follower and the ota mirrors keep at f0; it scales with the f0 code
 XC1 n1 c1 cap_cmim w=63.2u l=63.2u
-XR1 c1 vss vss rppd w=2u l=15u
+XZ1 c1 vss vdd f0_0 f0_1 f0_2 f0_3 f0_4 salquad_zero
 XC2 n2 c2 cap_cmim w=63.2u l=63.2u
-XR2 c2 vss vss rppd w=2u l=15u
+XZ2 c2 vss vdd f0_0 f0_1 f0_2 f0_3 f0_4 salquad_zero
 
 .ends salquad_core

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ("salquad", "salquad_core", "salquad_bias", "salquad_vcm", "salquad_dac", "salquad_top")
+RUNS = ("salquad", "salquad_core", "salquad_bias", "salquad_vcm", "salquad_dac", "salquad_top", "salquad_crossings")
 
 LABELS = {
     "f0_untrimmed": "f0 at the 1 MHz code, before trim",
@@ -51,6 +51,7 @@ LABELS = {
     "pd_current": "supply current, power-down asserted",
     "pd_start": "start from the power-down to 2 dB of the gain",
     "top_f0": "f0 at the 1 MHz code, drawn top run",
+    "q_shift_crossing": "Q shift from 250 kHz to 1 MHz, ff and 85 C with wcs passives at 1.08 V and 1.32 V",
 }
 
 # benches whose netlist does not tell what they simulate

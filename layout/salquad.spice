@@ -5,6 +5,7 @@
 .include ../cells/salquad_cf.spice
 .include ../cells/salquad_ota_out.spice
 .include ../cells/salquad_dac.spice
+.include ../cells/salquad_zero.spice
 .include ../cells/salquad_core.spice
 .include ../cells/salquad_bias.spice
 .include ../cells/salquad_vcm.spice

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from pieces import (FAST_PITCH, LABEL, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA3, VIA4, Row, box,
-                    capacitor, read_schematic, resistor, route, square, via_grid)
+from pieces import (FAST_PITCH, LABEL, METAL1, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA3, VIA4, Row,
+                    box, capacitor, read_schematic, resistor, route, square, via_grid)
 from salquad_dac import PAD_HALF, PLATE_TOP, draw
 
 OUTPUT = ROOT / "build" / "gds" / "salquad_core.gds"
@@ -57,8 +57,9 @@ FILTER_NODES = ["out", "n1", "n2", "x"]
 # beside it. ota3 stands between ota1 and ota2, so its bank is the middle one of theirs, and the reference
 # sits beside the capacitors among the banks
 STACK = ["XO", "XA", "XF", "caps", "X1", "X3", "X2"]
-CELLS = ["salquad_core", "salquad_ota", "salquad_ota_in", "salquad_cf", "salquad_ota_out", "salquad_dac"]
+CELLS = ["salquad_core", "salquad_ota", "salquad_ota_in", "salquad_cf", "salquad_ota_out", "salquad_dac", "salquad_zero"]
 BANK_GAP = 1.0
+ZERO_PITCH = 1.5
 CHANNEL = 6.5
 LEAVE = 40.0
 
@@ -79,25 +80,91 @@ def block(name, subcircuit, tail):
     return cell, {net: tracks[net] for net in subcircuit["ports"] if net in tracks}, end
 
 
-def capacitors(core):
-    """C1 and C2 side by side over their series resistors, both wired the same way."""
+def chains(zero):
+    """The zero bank's legs as rppd strips in order from c, each with the switch drain that ends it."""
+    elements = zero["elements"]
+    strips = [name for name in elements if elements[name]["model"] == "rppd"]
+    sizes = {(elements[name]["w"], elements[name]["l"]) for name in strips}
+    assert len(sizes) == 1, "the zero bank's strips must be identical"
+    legs = []
+    for name in strips:
+        head, tail = elements[name]["nets"][:2]
+        if head == "c":
+            legs.append([name])
+        else:
+            (leg,) = [leg for leg in legs if elements[leg[-1]]["nets"][1] == head]
+            leg.append(name)
+    return legs, [elements[leg[-1]]["nets"][1] for leg in legs], sizes.pop()
+
+
+def zero_bank(cell, zero, x, outer):
+    """One zero bank from x rightwards, strips then switches; its pins carry the core's nets through outer."""
+    legs, ends, (width, length) = chains(zero)
+    pins = []
+
+    # a dummy strip, the legs in schematic order, a dummy strip
+    count = sum(len(leg) for leg in legs) + 2
+    places = [x + ZERO_PITCH * i for i in range(count)]
+    for sx in (places[0], places[-1]):
+        resistor(cell, sx, 0, width, length)
+        square(cell, VIA1, sx + width / 2, length + 0.28, 0.095)
+        pins.append((sx + width / 2, -0.28, "vss"))
+    strips = iter(places[1:-1])
+    for leg, end in zip(legs, ends):
+        for i, name in enumerate(leg):
+            sx = next(strips)
+            top_pin, bottom_pin = resistor(cell, sx, 0, width, length)
+            if i == 0:
+                pins.append((*top_pin, outer("c")))
+            if i == len(leg) - 1 and len(leg) % 2 == 0:
+                pins.append((*top_pin, outer(end)))
+            elif i == len(leg) - 1:
+                # a lone strip's bottom end is taken into the gap on its right, clear of its top riser
+                gap = sx + (width + ZERO_PITCH) / 2
+                box(cell, METAL1, sx + 0.02, -0.43, gap + 0.15, -0.13)
+                pins.append((gap, -0.28, outer(end)))
+            if i:
+                # series strips meet by metal1 at alternate ends, the first joint at the bottom
+                y = -0.43 if i % 2 else length + 0.13
+                box(cell, METAL1, sx - ZERO_PITCH + 0.02, y, sx + width - 0.02, y + 0.3)
+    for px, py, _ in pins:
+        square(cell, VIA1, px, py, 0.095)
+
+    # switches beside the strips, in the legs' order
+    elements = zero["elements"]
+    switches = [next(name for name, element in elements.items() if element["model"] == "sg13_lv_nmos"
+                     and element["nets"][0] == end) for end in dict.fromkeys(ends)]
+    row = Row(cell, elements)
+    row.x = places[-1] + ZERO_PITCH
+    row.segment("n", "vss", [["*", *switches, "*"]], None)
+    pins += [(px, py, outer(net)) for px, py, net in row.pins]
+    missing = set(elements) - row.drawn - {name for leg in legs for name in leg}
+    if missing:
+        raise SystemExit(f"salquad_zero: no place for {', '.join(sorted(missing))}")
+    return pins, row.x
+
+
+def capacitors(core, zero):
+    """C1 and C2 side by side over their zero banks, both drawn and wired the same way."""
     cell = gdstk.Cell("salquad_caps")
     elements = core["elements"]
-    pairs = [(name, "XR" + name[2:]) for name in sorted(elements) if elements[name]["model"] == "cap_cmim"]
+    banks = {element["nets"][0]: (name, element) for name, element in elements.items()
+             if element["model"] == "salquad_zero"}
+    caps = [name for name in sorted(elements) if elements[name]["model"] == "cap_cmim"]
     pins, drops, places = [], [], []
-    for i, (cap, res) in enumerate(pairs):
+    for i, cap in enumerate(caps):
         top, bottom = elements[cap]["nets"][:2]
-        resistor_size = elements[res]["w"], elements[res]["l"]
-        assert elements[res]["nets"][0] == bottom and elements[res]["model"] == "rppd", (cap, res)
+        name, bank = banks[bottom]
+        outer_nets = dict(zip(zero["ports"], bank["nets"]))
         x = 1.0 + i * (elements[cap]["w"] + 3.2)
-        ends = resistor(cell, x + 3, 0, *resistor_size)
-        for (px, py), net in zip(ends, elements[res]["nets"][:2]):
-            square(cell, VIA1, px, py, 0.095)
-            pins.append((px, py, net))
+        bank_pins, _ = zero_bank(cell, zero, x, lambda net: outer_nets.get(net, f"{name}.{net}"))
+        pins += bank_pins
         drops += [(x + 8, 0, bottom), (x + 20, 0, top)]
         places.append((x, cap, top, bottom))
-    ports = ["vss"] + [place[2] for place in places]
-    tracks = route(cell, pins, ports, max(elements[res]["l"] for _, res in pairs) + 1.5, drops, FAST)
+    ports = sorted({net for _, _, net in pins if "." not in net and net not in {place[3] for place in places}})
+    ports += [place[2] for place in places]
+    _, _, (_, length) = chains(zero)
+    tracks = route(cell, pins, ports, length + 1.5, drops, FAST)
 
     base = max(tracks.values()) + 4.0
     for x, cap, top, bottom in places:
@@ -161,7 +228,7 @@ def main():
             tail = next(port for port, net in zip(ports, element["nets"]) if net in tails)
             blocks[element["model"]] = block(element["model"], subcircuits[element["model"]], tail)
             library.add(blocks[element["model"]][0])
-    caps = capacitors(core)
+    caps = capacitors(core, subcircuits["salquad_zero"])
     library.add(caps[0])
 
     right = max(cell.bounding_box()[1][0] for cell, _, _ in blocks.values())
