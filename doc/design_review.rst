@@ -253,6 +253,26 @@ results and netlists. The reviewer ran single devices on the kit's models.
      - The bank cells keep their own configuration, and the step error is read from the tail currents.
      - ``dac_step_error`` on the bank cells at every corner (``signoff/salquad_dac.toml``), read from the tail currents. Covered.
 
+Found at the crossings
+----------------------
+
+This finding came from a run at the crossings, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR37
+     - moderate
+     - At ff, 85 C with wcs passives the fixed series rppd leads more as f0 rises, and Q moves 11.4 % from 250 kHz to 1 MHz.
+     - A series bank of (code + 4) units.
+     - Own row ``q_shift_crossing``, 2.00 % worst. Covered.
+
 The I/Q mixer of the later release
 ----------------------------------
 

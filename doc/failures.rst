@@ -702,3 +702,24 @@ dB of margin on ``thd_margin`` at fast_cold, and -35.6 dBc on the 30 mV
 stretch row. Two banks on a line of 3.25 units a stripe would halve the
 density, but a further bank row took the top over its 150,000 um2, and this
 is not mended.
+
+Q shift over the codes at the fast, hot crossings
+-------------------------------------------------
+
+At ff and 85 C with wcs passives, Q moved by more than 10 % between the
+codes that span 250 kHz to 1 MHz: 11.39 % at 1.32 V and 11.33 % at 1.08 V
+(``signoff sim signoff/salquad_crossings.toml tuning``, every block
+extracted). The ``tuning`` bench had taken every Q against code 18, which
+sits at 857 kHz at these crossings, so it read 9.8 % and 9.4 %; it now takes
+Q against the code nearest 1 MHz at the corner. The circuit's cause was the
+fixed 2 kohm rppd under C1 and C2. Its zero near 13 MHz leads by a phase that
+grows with f0 along the codes, while the mirror lag that it cancels keeps its
+phase, because the mirror poles follow the tail current. At tt Q fell in
+proportion to f0, from 1.041 at code 1 to 0.970 at code 19, which puts Q
+without the zero at about 1.06 at every code, and wcs passives raise both R
+and C. The resistor is now a bank whose conductance is (code + 4) units, so
+that the lead keeps its phase over the codes. The shift fell to 1.87 % and
+2.00 % at the two crossings and to 2.65 % at tt (same bench, every block
+extracted), and Q at code 18 moved from 0.973 to 0.974 at tt. The bank was
+first drawn with 1 um by 20 um strips, which took the top to 151,078 um2, over
+its 150,000 um2, and is now drawn with 0.5 um by 10 um strips.

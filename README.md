@@ -11,7 +11,8 @@ circuit employing plus current output devices" (T. Tsukutani, section III,
 figures 3 to 5). Three core OTAs and one current follower (CF) form the loop on
 two grounded 6 pF cap_cmim capacitors, an input OTA turns the input voltage
 into the current Ii, and each response is a sum of x8 output copies into an
-output OTA wired as a resistor. Every OTA's tail is a bank of identical
+output OTA wired as a resistor. Each capacitor sits on a series resistor
+bank that follows the f0 code, every OTA's tail is a bank of identical
 stripes beside its own pair, and one pin powers the whole IP down.
 
 ```
@@ -305,7 +306,7 @@ Q code 0 at -50.0 dBc or below (same runs).
 ### Drawn core
 
 The biquad core `salquad_core` (the four OTAs, OTA_O, the current follower,
-C1, C2 and their series resistors, and the seven tail banks with their
+C1, C2 and their series resistor banks, and the seven tail banks with their
 reference) is drawn by `layout/salquad_core.py`, a gdstk script that `make
 layout` runs to write `build/gds/salquad_core.gds` from the device sizes in
 `cells/`. It places the bank cells that `layout/salquad_dac.py` draws. `make
@@ -322,8 +323,12 @@ starts at the spine with the output copies and their mirror lines, so that
 pairs are interdigitated ABBA with dummies at the row ends, each mirror group
 sits side by side with dummies, OTA1 to OTA3 are one drawn cell placed three
 times, OTA_A fills the missing copy segment with dummies shaped like the real
-devices, C1 and C2 and their resistors are identical and routed alike, and
-the current follower's common-gate device sits in its own well tied to `x`.
+devices, C1 and C2 and their resistor banks are identical and routed alike,
+and the current follower's common-gate device sits in its own well tied to
+`x`. Each resistor bank stands under its capacitor as one row of nineteen
+0.5 um by 10 um rppd strips between two dummy strips, each leg's strips in
+series joined at alternate ends, with the six leg switches in a row of their
+own beside the strips.
 
 Each tail bank stands in a column at the right end of its own OTA's row, with
 its tail on the height of the OTA's tail track, so that every tail net stays
@@ -495,7 +500,7 @@ window at every corner (own row `ctrl_in_circuit`).
 | inp, inn | input | differential input, common mode vcm ± 50 mV from a driver referenced to `vcm` |
 | out | output | filter output about `vcm`, for a 2 pF next stage |
 | vcm | output | reference for the driver and the next stage, DC only |
-| f0_0 to f0_4 | input | f0 code, every tail is (code + 2) stripes of its bank, code 18 is the untrimmed 1 MHz code (966 kHz at tt, every block extracted) |
+| f0_0 to f0_4 | input | f0 code, every tail is (code + 2) stripes of its bank and each series resistor (code + 4) units of conductance, code 18 is the untrimmed 1 MHz code (966 kHz at tt, every block extracted) |
 | q_0 to q_2 | input | Q code, OTA3's and OTA_A's stripes carry (q + 1) / 4 of a unit, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |
 | pd | input | power-down, high for off |
@@ -521,8 +526,13 @@ that gm follows the tail current and f0 follows the code almost linearly, and
 a constant-gm beta multiplier on an rppd resistor makes gm track 1 / R. The
 inputs sit on a generated vcm, the output OTA is wired as a resistor to vcm,
 and the copies that form each response are switched at their cascode gates.
-A series rppd with each integrating capacitor cancels the phase lag of the
-mirrors and of the drawn wiring at f0, which would otherwise raise Q. Each
+A series resistor with each integrating capacitor cancels the phase lag of
+the mirrors and of the drawn wiring at f0, which would otherwise raise Q.
+Because the mirror poles follow the tail current, that lag keeps its phase
+over the f0 codes, so the resistor is a bank of rppd strips and switches
+whose conductance is (code + 4) units, and its zero keeps its phase as well.
+The fixed 4 units fit f0, which rises more slowly than the tail current at
+the upper codes. Each
 OTA and the current follower copies its output current from a tap of its
 loop mirror into an output mirror of its own, so the x8 copies do not load
 the loop, and `vcm` is held by 6 pF so that the output swing coupled through
