@@ -277,31 +277,33 @@ and `tuning` for the banks at codes 0 and 31.
 
 | crossing | f0 (kHz) | Q | gain (dB) | phase margin (deg) | output pole (MHz) | settling (us) | f0 at code 0 / 31 (kHz) | Q shift (%) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C, passives bcs | 1094.8 | 0.995 | +0.17 | 87.8 | 24.4 | 2.25 | 153.7 / 1557.6 | 3.6 |
-| ff, 1.08 V, 85 C, passives wcs | 831.9 | 0.969 | +0.06 | 88.4 | 19.6 | 4.10 | 128.1 / 1176.0 | 9.4 |
-| ss, 1.32 V, -40 C, passives typical | 933.6 | 0.974 | +0.45 | 88.2 | 20.0 | 2.16 | 126.4 / 1341.3 | 4.7 |
-| ff, 1.32 V, 85 C, passives wcs | 857.7 | 0.965 | +0.25 | 88.3 | 20.0 | 3.26 | 131.4 / 1210.3 | 9.8 |
+| ss, 1.08 V, -40 C, passives bcs | 1094.4 | 0.994 | +0.16 | 87.8 | 24.4 | 2.25 | 150.9 / 1577.6 | 3.1 |
+| ff, 1.08 V, 85 C, passives wcs | 831.9 | 0.969 | +0.07 | 88.4 | 19.6 | 4.10 | 125.2 / 1193.8 | 2.0 |
+| ss, 1.32 V, -40 C, passives typical | 933.6 | 0.975 | +0.47 | 88.2 | 20.0 | 2.17 | 124.0 / 1360.7 | 2.9 |
+| ff, 1.32 V, 85 C, passives wcs | 857.9 | 0.967 | +0.27 | 88.3 | 19.9 | 3.26 | 128.3 / 1229.2 | 1.9 |
 
-Every figure meets the limit of its row, and none is missed. The ff, 1.08 V,
-85 C crossing is the case of design-review finding DR17, and its cascodes
-hold. The Q shift over the codes comes within 0.2 points of 10 % at ff,
-1.32 V, 85 C (9.5 points with the earlier bank), the smallest margin of the
-crossings. At code 13 the output pole stays at 15.3 MHz or above.
+The Q shift is taken against the code nearest 1 MHz at each crossing. Every
+figure meets the limit of its row, and none is missed. The ff, 1.08 V, 85 C
+crossing is the case of design-review finding DR17, and its cascodes hold.
+The two fast, hot crossings with wcs passives, where the Q shift was widest
+before the series resistor followed the code (DR37), are also run in CI by
+`signoff/salquad_crossings.toml` with the own row `q_shift_crossing`. At
+code 13 the output pole stays at 15.3 MHz or above.
 
 With both inputs moved off `vcm` (design-review finding DR3, `signoff sim
 sweeps/crossings.toml ac` and `tone` with `icm`, same circuit):
 
 | corner, input common mode | f0 (kHz) | Q | ac gain (dB) | THD, 10 mV (dBc) | tone gain (dB) |
 |---|---|---|---|---|---|
-| slow_cold, vcm + 50 mV | 750.6 | 0.968 | +0.37 | -55.4 | +0.40 |
-| slow_cold, vcm - 50 mV | 750.6 | 0.968 | -0.07 | -56.2 | -0.05 |
-| fast_cold, vcm + 50 mV | 1231.3 | 0.982 | +1.06 | -52.1 | +1.10 |
-| fast_cold, vcm - 50 mV | 1231.3 | 0.982 | +0.66 | -52.7 | +0.68 |
+| slow_cold, vcm + 50 mV | 750.6 | 0.968 | +0.38 | -55.3 | +0.41 |
+| slow_cold, vcm - 50 mV | 750.6 | 0.968 | -0.06 | -56.2 | -0.04 |
+| fast_cold, vcm + 50 mV | 1231.3 | 0.983 | +1.07 | -52.1 | +1.11 |
+| fast_cold, vcm - 50 mV | 1231.2 | 0.983 | +0.67 | -52.7 | +0.70 |
 
 The common mode moves the gain by about 0.4 dB and nothing else. With the
 inputs at vcm + 50 mV at fast_cold, THD at 10 mV comes within 0.1 dB of the
--52 dBc of `thd_margin`. At f0 code 2 THD stays at -47.2 dBc or below, and at
-Q code 0 at -50.0 dBc or below (same runs).
+-52 dBc of `thd_margin`. At f0 code 2 THD stays at -48.4 dBc or below, and at
+Q code 0 at -49.9 dBc or below (same runs).
 
 ### Drawn core
 
