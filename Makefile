@@ -3,6 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/salquad.toml
+SIGNOFF_LOGS := build/signoff-logs
 BLOCKS := salquad_core salquad_bias salquad_vcm
 BANKS := build/gds/salquad_bank.gds build/gds/salquad_dac_ref.gds
 LAYOUT := $(BLOCKS:%=build/gds/%.gds) $(BANKS) build/gds/salquad.gds
@@ -129,19 +131,30 @@ plots: venv layout $(MODEL)
 		--samples 0 --at code=18 -j 2 --out $(PLOTS)/tt || [ $$? -eq 1 ]
 	PYTHONPATH=. $(PYTHON) doc/plots.py --runs $(PLOTS)
 
-# every configuration runs even after a failure
+# every configuration runs even after a failure. the whole filter's run leaves cores idle while its
+# longest benches finish, so it runs beside the others, and its output is printed after theirs
 signoff: venv layout lef $(DAC) $(MODEL) ctrl-netlist
 	@status=0; \
 	if [ -z "$(CONFIGS)" ]; then \
 		echo "signoff: no configuration in signoff/ besides the limits files" >&2; status=1; \
 	fi; \
-	for config in $(CONFIGS); do \
+	mkdir -p $(SIGNOFF_LOGS); \
+	rm -f $(SIGNOFF_LOGS)/main.log $(SIGNOFF_LOGS)/main.status; \
+	( signoff run $(MAIN_CONFIG) >$(SIGNOFF_LOGS)/main.log 2>&1; echo $$? >$(SIGNOFF_LOGS)/main.status ) & \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; result=$$?; \
 		if [ $$result -ne 0 ]; then \
 			echo "signoff: $$config exited with status $$result" >&2; status=1; \
 		fi; \
 	done; \
+	wait; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	cat $(SIGNOFF_LOGS)/main.log; \
+	result=$$(cat $(SIGNOFF_LOGS)/main.status 2>/dev/null); \
+	if [ "$$result" != 0 ]; then \
+		echo "signoff: $(MAIN_CONFIG) exited with status $${result:-unknown}" >&2; status=1; \
+	fi; \
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; \
 	else echo "signoff: signoff/pending is missing" >&2; status=1; fi; \

@@ -20,6 +20,10 @@ XCL out 0 cap_cmim w=36.5u l=36.5u
 
 .save v(out)
 
+* the 32 operating points take most of the run, each through gmin stepping. klu
+* solves them about a third faster, with the same figures to five digits
+.option klu
+
 .control
 let f0 = vector(32)
 let qf = vector(32)

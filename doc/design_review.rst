@@ -68,7 +68,7 @@ First review
      - moderate
      - Offset between OTA3 and OTA1 holds OTA3 off balance and makes HD2 near -39 dBc at -40 C under mismatch.
      - σ(Vos3 - Vos1) held to 1.5 mV by pair and mirror area.
-     - ``make mismatch-tone``: the tone bench over ten mismatch samples at slow_cold and fast_cold, recorded in the README with its misses. On the macro with the tails at their OTAs two of twenty samples miss -40 dBc (-38.43 dBc worst, slow_cold), as two did with the earlier bank (-38.8 dBc worst). A per-group analysis found the harmonic mostly in the imbalance of OTA2's and OTA_O's pairs, from the offsets of many groups, and three recorded changes did not clear it (Design failures, "Second harmonic under mismatch, by device group"). Open, out of reach with this architecture.
+     - ``make mismatch-tone``: the tone bench over ten mismatch samples at slow_cold and fast_cold, recorded in the README with its misses. On the macro with the series resistor banks three of twenty samples miss -40 dBc (-39.17 dBc worst, slow_cold), where two missed before them (-38.43 dBc worst) and with the earlier bank (-38.8 dBc worst). A per-group analysis found the harmonic mostly in the imbalance of OTA2's and OTA_O's pairs, from the offsets of many groups, and three recorded changes did not clear it (Design failures, "Second harmonic under mismatch, by device group"). Open, out of reach with this architecture.
 
 Second review
 -------------
@@ -203,7 +203,7 @@ published results. Only the review runs quoted in the plan were simulated.
      - moderate
      - A rejection read against the band-pass gain at 10 kHz asks for -80 dB, and no code was named.
      - The gain from ``vdd`` to ``out - vcm`` at least 40 dB below the band-pass gain at f0, at the 1 MHz code and Q code 3, read at f0 and at 10 kHz.
-     - Own rows ``psrr_f0`` and ``psrr_10k`` at every corner, ``psrr`` bench. ``psrr_10k`` met (40.65 dB worst, slow_hot); ``psrr_f0`` missed after three recorded attempts and listed in ``signoff/pending`` (28.50 dB worst at fast_hot on the macro with the tails at their OTAs, 33.25 dB with the bank beside the core).
+     - Own rows ``psrr_f0`` and ``psrr_10k`` at every corner, ``psrr`` bench. ``psrr_10k`` met (40.65 dB worst, slow_hot); ``psrr_f0`` missed after three recorded attempts and listed in ``signoff/pending`` (28.45 dB worst at fast_hot on the macro with the tails at their OTAs and the series resistor banks, 33.25 dB with the bank beside the core).
    * - DR25
      - moderate
      - In fourth order the supply paths of the two sections add.
@@ -231,17 +231,17 @@ results and netlists. The reviewer ran single devices on the kit's models.
      - serious
      - Devices of unlike geometry do not ratio on one gate line: against a 4 um / 4 um diode a 1 um / 4 um finger carries 0.51 to 0.87 of its share and one 26 um stripe 2.35 to 4.31 times its share, so OTA_O drawn as one stripe a step would take about three times its current, and sub-unit stripes in OTA3's products would make Q step between codes.
      - Every device on every tail gate line, its diode included, is a 4 um / 4 um stripe. The reference diode has 13 stripes on one PMOS stripe of the bias, OTA3's and OTA_A's banks sit on ``ibq``, whose 52-stripe diode takes (q + 1) such PMOS stripes, and OTA_O's bank on ``ibo``, whose 2-stripe diode takes one, so a stripe there carries 6.5 units.
-     - ``dac_step_error`` at every corner with each tail's ratio to OTA1's printed (``signoff/salquad_dac.toml``): 0.0027 steps worst, t2, t3 and ta within 0.0003 of OTA1's tail, ``cfb`` at 2.0000, and OTA_O's at 5.95 to 6.31 of the intended 6.5, because its stripes run in moderate inversion near the edge of saturation (README). ``tuning_q_shift`` 8.52 % and ``q_mismatch`` 0.933 to 1.012 met. Covered.
+     - ``dac_step_error`` at every corner with each tail's ratio to OTA1's printed (``signoff/salquad_dac.toml``): 0.0027 steps worst, t2, t3 and ta within 0.0003 of OTA1's tail, ``cfb`` at 2.0000, and OTA_O's at 5.95 to 6.31 of the intended 6.5, because its stripes run in moderate inversion near the edge of saturation (README). ``tuning_q_shift`` 3.69 % and ``q_mismatch`` 0.918 to 1.011 met. Covered.
    * - DR27
      - moderate
      - Drawn as 4 um stripes the revision's banks come to about 1,272 devices for the top, about 1,850 s of CI, and two sections near 3,500 s.
      - Banks of (code + 2) stripes on scaled lines, one bank cell placed seven times (the current follower takes two): 45 extracted devices a bank and 106 for the reference, 421 in all with dummies and switch fingers, under 500.
-     - Extracted device counts in the README: 45 a bank (dummies and switch fingers included), 421 for the seven banks and the reference, 1,134 for the top. ``.ci/run`` wall time in the README. Covered.
+     - Extracted device counts in the README: 45 a bank (dummies and switch fingers included), 421 for the seven banks and the reference, 1,192 for the top with the series resistor banks. ``.ci/run`` wall time in the README. Covered.
    * - DR28
      - moderate
      - A bank row longer than the core puts about 46 fF of wire on t3 before its drain nets, so a 50 fF limit fails.
      - Each bank is one row beside its OTA, at most 100 fF on every tail net with every switch on, and the top at most 150,000 um2.
-     - Each tail net's extracted capacitance with its switched drain nets in the README, read from ``signoff extract``: 41.6 fF to 87.5 fF with every switch on; the top 143,332 um2. Own row ``thd_margin`` (``tone`` at the 1 MHz code, every corner) met at -52.4 dBc worst (fast_cold), and ``thd_high_q`` (Q code 0) -53.4 dBc at tt. Covered.
+     - Each tail net's extracted capacitance with its switched drain nets in the README, read from ``signoff extract``: 41.6 fF to 87.5 fF with every switch on; the top 145,706 um2. Own row ``thd_margin`` (``tone`` at the 1 MHz code, every corner) met at -52.4 dBc worst (fast_cold), and ``thd_high_q`` (Q code 0) -53.4 dBc at tt. Covered.
    * - DR29
      - moderate
      - A switch on the two fixed units does not power a section down: the Q legs, the reference diode and the fixed legs of the current follower and OTA_O keep OTA3 and OTA_A running while n1, n2 and X have no DC path.

@@ -43,38 +43,39 @@ why signoff labels the two `power` rows "on the schematic". The datasheet
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | f0 at the 1 MHz code, before trim | 700 to 1300 kHz | 750.6 kHz (1231.3 kHz at fast_cold, 966.4 kHz at tt) | slow_cold | met |
-| f0 error after a trim at 27 C | at most 8 % | 1.52 % | fast_cold | met |
-| Q at the nominal code | 0.85 to 1.15 | 0.968 (0.968 to 0.999) | slow_cold | met |
-| Q over ten mismatch samples | 0.85 to 1.15 | 0.933 (0.933 to 1.012) | slow_cold, sample 2 | met |
-| f0 at code 0 | at most 250 kHz | 197.2 kHz | fast_hot | met |
-| f0 at code 31 | at least 1000 kHz | 1070.3 kHz | slow_hot | met |
-| Q shift from 250 kHz to 1 MHz | at most 10 % | 8.52 % | fast_hot | met |
+| f0 error after a trim at 27 C | at most 8 % | 2.20 % | fast_cold | met |
+| Q at the nominal code | 0.85 to 1.15 | 0.968 (0.968 to 1.000) | slow_cold | met |
+| Q over ten mismatch samples | 0.85 to 1.15 | 0.918 (0.918 to 1.011) | slow_cold, sample 10 | met |
+| f0 at code 0 | at most 250 kHz | 192.7 kHz | fast_hot | met |
+| f0 at code 31 | at least 1000 kHz | 1085.5 kHz | slow_hot | met |
+| Q shift from 250 kHz to 1 MHz, against the code nearest 1 MHz | at most 10 % | 3.69 % | slow_cold | met |
 | THD, 10 mV at f0 | at most -40 dBc | -52.4 dBc (-54.5 at tt) | fast_cold | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 232.5 uVrms (215.3 at tt) | slow_hot | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 232.6 uVrms (215.4 at tt) | slow_hot | met |
 | supply power, worst response | at most 200 uW | 191.9 uW (BS, control logic included) | tt | met |
-| gain at f0 from power-up | -2 to 2 dB | +0.90 dB (-0.52 to +0.90) | fast_cold | met |
+| gain at f0 from power-up | -2 to 2 dB | +0.91 dB (-0.52 to +0.91) | fast_cold | met |
 | phase margin | at least 60 deg | 86.3 deg | fast_hot | met |
 | bias settling after the supply ramp | at most 20 us | 5.54 us | slow_hot | met |
-| five responses against equation (12) | at most 10 % | 6.52 % | tt | met |
-| model f0 against the transistors | at most 4 % | 1.25 % (0.35 to 1.25) | fast_hot | met |
+| five responses against equation (12) | at most 10 % | 6.45 % | tt | met |
+| model f0 against the transistors | at most 4 % | 1.24 % (0.35 to 1.24) | fast_hot | met |
 | control logic bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus | met |
 | worst slack of the routed control block, 5 % derate | at least 0 ns | 0.157 ns (hold) | fast Liberty corner | met |
 | routing violations of the control block | 0 | 0 | OpenROAD | met |
-| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -50.6 dBc | tt | met |
+| THD, 10 mV at f0 code 2 (own row) | at most -40 dBc | -51.9 dBc | tt | met |
 | THD, 10 mV at Q code 0 (own row) | at most -40 dBc | -53.4 dBc | tt | met |
 | THD margin, 10 mV at f0 (own row) | at most -52 dBc | -52.4 dBc (-54.5 at tt) | fast_cold | met |
-| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.91 and -0.67 dB | tt | met |
-| output noise at f0 code 13 (own row) | at most 250 uVrms | 238.4 uVrms | tt | met |
+| gain at f0, f0 code 10 and 28 (own rows) | -2 to 2 dB | +0.47 and -0.17 dB | tt | met |
+| output noise at f0 code 13 (own row) | at most 250 uVrms | 236.2 uVrms | tt | met |
 | output pole, 1 MHz code (own row) | at least 10 MHz | 16.3 MHz | slow_cold | met |
 | output pole, f0 code 13 (own row) | at least 10 MHz | 19.6 MHz | fast_cold | met |
 | bias start from a dead loop (own row) | at most 20 us | 3.01 us | slow_cold | met |
 | control outputs at a wrong level, logic in transistors (own row) | 0 | 0 | every corner | met |
-| supply rejection at f0 (own row) | at least 40 dB | 28.50 dB (29.31 at tt) | fast_hot | missed, pending |
-| supply rejection at 10 kHz (own row) | at least 40 dB | 40.65 dB (49.01 at tt) | slow_hot | met |
+| supply rejection at f0 (own row) | at least 40 dB | 28.45 dB (29.26 at tt) | fast_hot | missed, pending |
+| supply rejection at 10 kHz (own row) | at least 40 dB | 40.65 dB (49.02 at tt) | slow_hot | met |
 | supply current with `pd` asserted (own row) | at most 1 uA | 0.039 uA | tt | met |
 | gain back within 2 dB after `pd` is released (own row) | at most 20 us | 4.31 us | slow_cold | met |
-| THD, 30 mV at f0 (stretch) | at most -40 dBc | -35.6 dBc | fast_cold | missed |
-| trimmed f0 within 5 % (stretch) | at most 5 % | 1.52 % | fast_cold | met |
+| THD, 30 mV at f0 (stretch) | at most -40 dBc | -35.5 dBc | fast_cold | missed |
+| trimmed f0 within 5 % (stretch) | at most 5 % | 2.20 % | fast_cold | met |
+| Q shift from 250 kHz to 1 MHz at ff and 85 C with wcs passives, 1.08 V and 1.32 V (own row, `signoff/salquad_crossings.toml`) | at most 10 % | 2.00 % (1.87 % at 1.32 V) | ff, 1.08 V, 85 C | met |
 
 Against the macro with the tail bank drawn beside the core (the earlier
 sign-off, at the commit "Tail bank: OTA3's line and the drains switched onto
@@ -84,11 +85,25 @@ table tells fully extracted runs"), the tails at their OTAs bring THD at
 -48.9 dBc to -54.5 dBc at tt, and at Q code 0 from -43.3 dBc to -53.4 dBc at
 tt. The scale feeds of `ibq` (about 8 uA at Q code 3) and `ibo` (about 2 uA)
 raise the power at tt from 174.7 uW to 191.9 uW. The noise at slow_hot rose
-from 219.5 to 232.5 uVrms, the Q shift over the codes from 8.22 % to 8.52 %
-(fast_hot), the phase margin fell from 88.3 to 86.3 degrees, and the output
-pole moved from 16.4 to 16.3 MHz (slow_cold). The supply rejection at f0 fell from
-33.25 dB to 28.50 dB at the worst corner (Design failures, "Supply rejection
-at f0 fell with the banks in the core").
+from 219.5 to 232.6 uVrms, the phase margin fell from 88.3 to 86.3 degrees,
+and the output pole moved from 16.4 to 16.3 MHz (slow_cold). The supply
+rejection at f0 fell from 33.25 dB to 28.45 dB at the worst corner (Design
+failures, "Supply rejection at f0 fell with the banks in the core").
+
+The series resistor banks, whose conductance follows the f0 code, hold Q
+within 3.69 % over the codes from 250 kHz to 1 MHz at every corner, where a
+fixed resistor let it move by 11.4 % at the fast, hot crossings (Design
+failures, "Q shift over the codes at the fast, hot crossings"). Against the
+macro with the fixed resistor (the commit "Failure notes for the planted
+Q-scale fault and OTA_O's dense stripes, unbuilt later-release parts in the
+pending list, schematic figures of the final circuit, one helper for the
+tone runs' files"), the gain at codes 10 and 28 moved from +0.91 and
+-0.67 dB to +0.47 and -0.17 dB, THD at code 2 from -50.6 to -51.9 dBc, the
+noise at code 13 from 238.4 to 236.2 uVrms, and the trim error from 1.52 %
+to 2.20 % at fast_cold, where codes 13 and 14 now lie 5.2 % apart. The
+supply rejection at f0 (28.50 dB before) and THD at 30 mV (-35.56 dBc
+before) moved by under 0.1 dB, and f0, Q, THD at 10 mV, noise and power at
+the 1 MHz code by under 0.1 of their units.
 
 THD at Q code 0 and at 30 mV over the corners (`tone`; Q code 0 from
 `signoff sim signoff/salquad.toml tone --at amp=0.01 --at qcode=0` at the five
@@ -96,11 +111,11 @@ corners, 30 mV from the run of the table; every block extracted):
 
 | corner | THD, 10 mV, Q code 0 (dBc) | THD, 30 mV, Q code 3 (dBc) |
 |---|---|---|
-| tt | -53.41 | -40.26 |
-| slow_cold | -50.30 | -38.08 |
+| tt | -53.38 | -40.23 |
+| slow_cold | -50.27 | -38.05 |
 | slow_hot | -54.27 | -46.92 |
-| fast_cold | -50.58 | -35.56 |
-| fast_hot | -60.04 | -43.81 |
+| fast_cold | -50.53 | -35.53 |
+| fast_hot | -60.04 | -43.79 |
 
 Q code 0 stays within -50 dBc at every corner, where the earlier tail bank
 gave -43.3 dBc at tt. At 30 mV the cold corners miss the stretch row's
@@ -120,14 +135,12 @@ Each drawn block and the analog top pass their own configurations (DRC,
 LVS, their row; the top also its LEF and its planted fault, figures under
 "Drawn blocks and the analog top"). The smallest margins of the run are the
 THD margin row at fast_cold, 0.4 dB under -52 dBc, the supply rejection at
-10 kHz at slow_hot, 0.65 dB above 40 dB, the Q shift over the codes at
-fast_hot, 1.5 points below 10 %, the power at tt, 8.1 uW under 200 uW, and the
-vcm level at slow_hot, 8 mV under its 0.58 V bound (`vcm_window`). The trim
+10 kHz at slow_hot, 0.65 dB above 40 dB, the power at tt, 8.1 uW under
+200 uW, and the vcm level at slow_hot, 8 mV under its 0.58 V bound (`vcm_window`). The trim
 picks code 13 at the fast corners, 19 at tt and 27 at the slow corners
-(`trim`). The planted faults are all caught: an `ibq` diode
-drawn with eight reference diodes' worth of stripes instead of four and a
-current follower whose z1 mirror is drawn twice as wide (both by
-`q_nominal`), a reserved mode decoded as band-pass (by `ctrl_bench`), crossed
+(`trim`). The planted faults are all caught: the cascode of the
+fixed q-scale stripe in the bias moved from `ibq` to `ibo` and a current
+follower whose z1 mirror is drawn twice as wide (both by `q_nominal`), a reserved mode decoded as band-pass (by `ctrl_bench`), crossed
 pair drains in the core and the `ibq` and `ibo` lines swapped in the top
 (both by LVS). The open items, with their reasons, are listed in
 `signoff/pending`, and the design failures met so far in `doc/failures.rst`.
@@ -148,7 +161,7 @@ its own from the bias, and the bias's PMOS gate line `pg` is decoupled to
 mirror").
 
 In the run of the results table (`psrr`, every block drawn and extracted)
-the rejection is 28.50 dB to 30.11 dB at f0 and 40.65 dB to 55.28 dB at
+the rejection is 28.45 dB to 30.06 dB at f0 and 40.65 dB to 55.29 dB at
 10 kHz over the five corners; the datasheet's section "Supply rejection"
 gives each corner with its offset. `psrr_10k` is met at every corner.
 `psrr_f0` misses 40 dB after three recorded attempts, and stands in
@@ -166,8 +179,8 @@ extracted, the circuit of the results table), against 3.3, 9.3 and 14.4 mV
 before OTA_O's mirror was cascoded. With `out` held 30 mV above `vcm` at
 slow_cold (design-review finding DR23, `psrr --corner slow_cold --at
 outmv=30`, same circuit), the bench held `out` at 30 mV, f0 was 750.4 kHz,
-the band-pass gain +2.86 dB, and the rejection 28.78 dB at f0 and 56.52 dB
-at 10 kHz, against 29.17 dB and 49.91 dB at slow_cold without the shift. The
+the band-pass gain +2.86 dB, and the rejection 28.73 dB at f0 and 56.53 dB
+at 10 kHz, against 29.12 dB and 49.92 dB at slow_cold without the shift. The
 `psrr` post script prints the source-drain voltage of OTA_O's PMOS mirror
 devices and cascodes in that run, read from the extracted nodes:
 
@@ -189,7 +202,7 @@ shift.
 ### Power-down
 
 With `pd` high the IP draws 0.039 uA at tt, 0.015 uA at slow_cold, 0.058 uA
-at slow_hot, 0.038 uA at fast_cold and 0.560 uA at fast_hot (`powerdown`,
+at slow_hot, 0.038 uA at fast_cold and 0.562 uA at fast_hot (`powerdown`,
 every block extracted, the run of the results table, the IP on its own
 supply source and the pin drivers on theirs). After `pd` falls, the bias
 starts through its own start-up and a 10 mV tone at f0 reaches 2 dB of its
@@ -198,7 +211,7 @@ slowest corner.
 
 ### Supply, Q code and f0 code
 
-f0 at the 1 MHz code at tt is 949.4, 966.4 and 982.4 kHz at 1.08, 1.2 and
+f0 at the 1 MHz code at tt is 949.2, 966.4 and 982.5 kHz at 1.08, 1.2 and
 1.32 V (the same `psrr` runs, every block extracted), 1.7 % each way. The
 bias current itself moves 0.25 % over that range. The rest comes from the
 OTAs (see the design failures).
@@ -221,7 +234,7 @@ the results table).
 | f0 code | 0 | 6 | 13 | 18 | 26 | 31 |
 |---|---|---|---|---|---|---|
 | output pole (MHz) | 2.5 | 9.4 | 16.7 | 21.6 | 29.1 | 33.5 |
-| output noise (uVrms) | 404.4 | 291.9 | 238.4 | 215.3 | 189.5 | 177.2 |
+| output noise (uVrms) | 393.7 | 285.6 | 236.2 | 215.4 | 192.3 | 181.2 |
 
 At code 6 the pole falls under 10 MHz and the noise rises above 250 uVrms.
 The trim never picks codes below 13, and the specification's noise limit
@@ -235,15 +248,15 @@ the circuit of the results table):
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| f0 (kHz) | 968.4 | 20.4 | 928.3 | 1020.0 |
-| Q | 0.970 | 0.0208 | 0.906 | 1.024 |
-| gain at f0 (dB) | +0.20 | 0.25 | -0.44 | +0.85 |
-| DC offset of `out` against `vcm` (mV) | -3.9 | 4.2 | -12.4 | +5.7 |
+| f0 (kHz) | 966.1 | 21.4 | 921.7 | 1022.8 |
+| Q | 0.969 | 0.0195 | 0.924 | 1.013 |
+| gain at f0 (dB) | +0.16 | 0.24 | -0.36 | +0.75 |
+| DC offset of `out` against `vcm` (mV) | -3.7 | 4.6 | -13.6 | +8.3 |
 
 Against the earlier tail bank (100 samples at tt, extracted core, the bank as
-its schematic) the sigma of Q is 0.0208 against 0.0215, so the extra mirror
+its schematic) the sigma of Q is 0.0195 against 0.0215, so the extra mirror
 of the `ibq` line (its PMOS feed stripes and its 52-stripe diode against the
-13-stripe reference) adds nothing that shows in Q; the sigma of f0 is 20.4
+13-stripe reference) adds nothing that shows in Q; the sigma of f0 is 21.4
 against 20.6 kHz. The offset's systematic part is about -4 mV at tt, from the
 x8 copies' mirror ratios into the 3.4 kohm of OTA_O. No limit applies to it.
 
@@ -254,13 +267,15 @@ design-review finding DR10:
 
 | corner | THD, nominal (dBc) | THD over the samples (dBc) | gain over the samples (dB) |
 |---|---|---|---|
-| slow_cold | -55.8 | -55.5 to -38.4 | -0.14 to +0.96 |
-| fast_cold | -52.4 | -54.6 to -39.3 | +0.61 to +1.51 |
+| slow_cold | -55.8 | -57.6 to -39.2 | -0.24 to +0.83 |
+| fast_cold | -52.4 | -54.7 to -39.8 | +0.52 to +1.52 |
 
-Two of the twenty samples miss -40 dBc: -38.43 dBc at slow_cold and
--39.34 dBc at fast_cold, both sample 10; with the earlier bank as its
-schematic two of twenty missed as well (-38.8 dBc worst). Both are second
-harmonic. An analysis by device group found it mostly in the imbalance of
+Three of the twenty samples miss -40 dBc: -39.17 dBc and -39.52 dBc at
+slow_cold (samples 5 and 8) and -39.81 dBc at fast_cold (sample 2). The
+series resistor banks' devices change the samples' draw, and the macro
+before them missed in two of twenty (-38.43 dBc worst), as did the earlier
+bank as its schematic (-38.8 dBc worst). In all three the second harmonic
+sets the figure. An analysis by device group found it mostly in the imbalance of
 OTA2's and OTA_O's pairs, which the offsets of many groups leave at `x` and
 `out`, rather than in the offset between OTA3 and OTA1 alone that DR10 named.
 Three changes of loads, pairs and bias sources were run and none cleared
@@ -362,9 +377,9 @@ extract signoff/salquad_core.toml salquad_core`):
 | cfb | current follower, two banks | 87.5 fF | 76.4 fF |
 
 `signoff run signoff/salquad_core.toml` (kind analog) gives no error in the
-kit's KLayout DRC, an LVS match in netgen (324 devices and 23 ports, as
+kit's KLayout DRC, an LVS match in netgen (372 devices and 23 ports, as
 signoff counts them), and `core_q` met on the extracted core at every corner,
-0.968 (slow_cold) to 0.999 (fast_hot). The planted layout fault
+0.968 (slow_cold) to 1.000 (fast_hot). The planted layout fault
 (`tests/faults/layout_crossed_pair.patch`, crossed drains of every
 interdigitated pair) is caught by LVS.
 
@@ -391,8 +406,8 @@ extract` of each cell, dummies included.
 | vcm generator `salquad_vcm` | `layout/salquad_vcm.py` | 93.1 x 69.4 | 6,461.8 | 4 devices, 4 ports | 14 | `vcm_window`: 0.4506 V to 0.5750 V over the corners (0.42 V to 0.58 V) |
 | tail bank `salquad_bank` | `layout/salquad_dac.py` | 160.5 x 14.0 | 2,242.3 | 12 devices, 9 ports | 45 | `dac_step_error`, largest f0 step error over the 32 codes, worst of the six tails: 0.0027 steps at slow_hot (at most 0.5) |
 | reference `salquad_dac_ref` | `layout/salquad_dac.py` | 162.2 x 32.3 | 5,239.5 | 38 devices, 17 ports | 106 | (shares `dac_step_error`) |
-| core `salquad_core`, seven banks and the reference inside | `layout/salquad_core.py` | 415.6 x 262.8 | 109,220 | 324 devices, 23 ports | 1,042 | `core_q`: 0.968 to 0.999 |
-| analog top `salquad` | `layout/salquad.py` | 537.2 x 266.8 | 143,332 | 375 devices, 20 ports | 1,134 | `top_f0`, f0 at the 1 MHz code with the whole top extracted: 750.6 kHz (slow_cold) to 1231.3 kHz (fast_cold) |
+| core `salquad_core`, seven banks, the reference and the two series resistor banks inside | `layout/salquad_core.py` | 415.6 x 267.2 | 111,057 | 372 devices, 23 ports | 1,100 | `core_q`: 0.968 to 1.000 |
+| analog top `salquad` | `layout/salquad.py` | 537.2 x 271.2 | 145,706 | 423 devices, 20 ports | 1,192 | `top_f0`, f0 at the 1 MHz code with the whole top extracted: 750.6 kHz (slow_cold) to 1231.3 kHz (fast_cold) |
 
 The seven banks and the reference hold 421 of the core's extracted devices
 (45 a bank, dummies and switch fingers included), against 2,448 for the
@@ -440,7 +455,7 @@ does not read. The planted fault `tests/faults/top_scale_lines_swapped.patch`
 swaps the `ibq` and `ibo` lines between the bias and the core in
 `layout/salquad.py`, and LVS catches it. The lines between the blocks carry
 wire loads in `cells/salquad.spice`, each the capacitance of the net in the
-top's extraction less that of the blocks' own extractions (7 fF to 15 fF),
+top's extraction less that of the blocks' own extractions (7 fF to 18 fF),
 because `signoff/salquad.toml` lists leaf blocks only.
 
 ![The analog top](doc/salquad.png)
@@ -461,22 +476,23 @@ bank. The table comes from the `model` bench of the run of the results table.
 
 | corner | model f0 (kHz) | transistor f0 (kHz) | f0 error | model Q | transistor Q |
 |---|---|---|---|---|---|
-| tt | 971.1 | 966.4 | 0.49 % | 0.972 | 0.973 |
-| slow_cold | 753.2 | 750.6 | 0.35 % | 0.968 | 0.968 |
-| slow_hot | 773.9 | 769.7 | 0.55 % | 0.967 | 0.969 |
-| fast_cold | 1237.0 | 1231.3 | 0.46 % | 0.982 | 0.982 |
-| fast_hot | 1246.6 | 1231.2 | 1.25 % | 0.991 | 0.999 |
+| tt | 971.1 | 966.4 | 0.48 % | 0.973 | 0.974 |
+| slow_cold | 753.2 | 750.6 | 0.35 % | 0.969 | 0.968 |
+| slow_hot | 773.8 | 769.6 | 0.55 % | 0.967 | 0.970 |
+| fast_cold | 1236.9 | 1231.3 | 0.46 % | 0.983 | 0.983 |
+| fast_hot | 1246.4 | 1231.1 | 1.24 % | 0.992 | 1.000 |
 
 Two records run on the model (each a make target on two cores, tables in
 `build/sweeps/`). `make model-thd` gives THD at f0 against the input
 amplitude, on the circuit of the results table: -56.3 dBc at 10 mV and
--37.3 dBc at 30 mV at fast_cold, the worst corner, and -61.4 and -42.4 dBc at
+-37.3 dBc at 30 mV at fast_cold, the worst corner, and -61.3 and -42.4 dBc at
 tt. At 30 mV both cold corners exceed -40 dBc, and at 40 mV only slow_hot
 stays within it. The model has no second harmonic, so it reads 4 dB to 7 dB
 better than the transistors' `tone` bench at 10 mV. `make trim-table` runs the
 27 C trim on the model, with new block runs at every code and temperature: it
-picks codes 19 (tt), 27 (slow) and 13 (fast), the codes that the transistors'
-`trim` bench picks, and f0 stays within 1.16 % of 1 MHz from -40 C to 85 C.
+picks codes 19 (tt) and 13 (fast), as the transistors' `trim` bench does, and
+26 at the slow corners, where the transistors pick 27 and 1 MHz lies near the
+middle of the step, and f0 stays within 2.23 % of 1 MHz from -40 C to 85 C.
 Both tables are in the datasheet.
 Both tables are in the datasheet.
 
@@ -586,12 +602,17 @@ into `build/venv` by `make venv`.
 Run the sign-off of every configuration in `signoff/` (the whole filter in
 `signoff/salquad.toml`, the drawn blocks in `signoff/salquad_bias.toml`,
 `signoff/salquad_vcm.toml`, `signoff/salquad_dac.toml` (the bank cells) and
-`signoff/salquad_core.toml`, and the drawn analog top with its LEF in
-`signoff/salquad_top.toml`), after drawing every block and the top, writing
-the LEF, the bank netlist, the compiled model and the control netlist, and
-print the open items:
+`signoff/salquad_core.toml`, the drawn analog top with its LEF in
+`signoff/salquad_top.toml`, and the fast, hot crossings with wcs passives in
+`signoff/salquad_crossings.toml`), after drawing every block and the top,
+writing the LEF, the bank netlist, the compiled model and the control
+netlist, and print the open items:
 
     make signoff
+
+The whole filter's run leaves cores idle while its longest benches finish,
+so `make signoff` runs it beside the other configurations and prints its
+output after theirs, from `build/signoff-logs/main.log`.
 
 On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
 signoff) took 1236 s on eight cores at the commit "README: power-down
@@ -606,8 +627,11 @@ ramp, the reset and each load edge, and 50 ns elsewhere: at tt its figure
 moved by 0.0001 uW and its ngspice time fell from 268 s to 145 s. The `tone`
 bench's step ceiling is 0.008 / f0, where 0.004 / f0 gave THD within 0.01 dB
 at tt on the schematic, in 22 s against 36 s.
-The `tuning` bench keeps its length: half the AC points gave 76 s against
-72 s, because its 32 operating points take the time.
+The `tuning` bench's 32 operating points take most of its time, each through
+gmin stepping, and half the AC points gave 76 s against 72 s. It solves them
+with KLU, which took 278 s against 415 s for the same deck at tt on the
+extracted macro with the same figures to five digits (both decks run side by
+side).
 
 Run the tests of the measurement code:
 
