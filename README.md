@@ -517,7 +517,7 @@ window at every corner (own row `ctrl_in_circuit`).
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode vcm ± 50 mV from a driver referenced to `vcm` |
 | out | output | filter output about `vcm`, for a 2 pF next stage |
-| vcm | output | reference for the driver and the next stage, DC only |
+| vcm | output | reference for the driver and the next stage, DC only, held by 6 pF. A high-impedance node, so connect it to gates only and buffer it for any load that draws DC or signal current |
 | f0_0 to f0_4 | input | f0 code, every tail is (code + 2) stripes of its bank and each series resistor (code + 4) units of conductance, code 18 is the untrimmed 1 MHz code (966 kHz at tt, every block extracted) |
 | q_0 to q_2 | input | Q code, OTA3's and OTA_A's stripes carry (q + 1) / 4 of a unit, code 3 gives Q = 1 |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | input | copy enables from the mode decoder |

@@ -58,7 +58,7 @@ H = 8 Gm_a / Gm_o.
 | vdd, vss | both | supply | 1.08 V to 1.32 V |
 | inp, inn | salquad | analog input | differential input, common mode vcm ± 50 mV |
 | out | salquad | analog output | filter output about `vcm`, for a 2 pF next stage |
-| vcm | salquad | analog output | reference for the input driver and the next stage, DC only, held by 6 pF |
+| vcm | salquad | analog output | reference for the input driver and the next stage, DC only, held by 6 pF. A high-impedance node, so connect it to gates only and buffer it for any load that draws DC or signal current |
 | f0_0 to f0_4 | salquad | digital input | f0 code, from `f0_sel[4:0]` of `salquad_ctrl` |
 | q_0 to q_2 | salquad | digital input | Q code, from `q_sel[2:0]` of `salquad_ctrl` |
 | en_a8, en_lp8, en_bp8, en_bp16, en_hp8 | salquad | digital input | copy enables, from the outputs of `salquad_ctrl` with the same names |
@@ -71,7 +71,9 @@ H = 8 Gm_a / Gm_o.
 The input driver must be referenced to `vcm`, because a common mode set
 apart from `vcm` can leave OTA_A's tail without headroom at slow_cold (Design
 review, DR3). `out` is defined against `vcm`, and the next stage must take
-`vcm` as its reference.
+`vcm` as its reference. Every loop OTA takes `vcm` as its reference too, so
+a current drawn from the pin moves the filter's own reference and the
+headroom that `vcm_window` holds.
 
 ## Control registers and modes
 
