@@ -123,13 +123,15 @@ gave -43.3 dBc at tt. At 30 mV the cold corners miss the stretch row's
 bank gave as its schematic: OTA_O's smaller Gm_o (see "Drawn blocks and the
 analog top") raises its share of the distortion at the highest swing.
 
-On the schematic (`signoff sim signoff/salquad.toml ac tone --schematic`, the
-circuit of the table, five corners), f0 at the 1 MHz code spans 765.8 kHz
-(slow_cold) to 1262.0 kHz (fast_cold), about 2 % above the extracted macro,
-and THD at 10 mV is -49.7 dBc at slow_cold and -53.2 dBc at fast_cold. The
-schematic misses `thd_margin` at slow_cold, where the extracted macro gives
--55.8 dBc, and `gain_code_28` at slow_hot (-2.08 dB), a row that the
-configuration runs at tt only; the rows are judged on the extracted macro.
+On the schematic (`signoff sim signoff/salquad.toml ac tone --schematic
+--corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`, the circuit
+of the table), f0 at the 1 MHz code spans 765.9 kHz (slow_cold) to
+1262.4 kHz (fast_cold), about 2 % above the extracted macro, and THD at
+10 mV is -49.7 dBc at slow_cold and -53.2 dBc at fast_cold. The schematic
+misses `thd_margin` at slow_cold, where the extracted macro gives -55.8 dBc,
+and the rows are judged on the extracted macro. `gain_code_28`, a row that
+the configuration runs at tt only, gives -1.61 dB at slow_hot on the
+schematic, where the fixed series resistor gave -2.08 dB.
 
 Each drawn block and the analog top pass their own configurations (DRC,
 LVS, their row; the top also its LEF and its planted fault, figures under
@@ -170,7 +172,7 @@ it reached 33.25 dB; with the banks in the core the extracted core couples
 `vcm` to `vcasp` and `vdd` by about 85 fF against the 6 pF that holds it,
 which takes about 4 dB (Design failures, "Supply rejection at f0 fell with
 the banks in the core"), and the rest is spread over the core OTAs' own
-supply paths. The schematic gives 39.72 dB at tt.
+supply paths. The schematic gives 39.71 dB at tt.
 
 The offset of `out` against `vcm` does not follow the supply: -4.67, -4.20
 and -3.80 mV at 1.08, 1.2 and 1.32 V at tt (`signoff sim
@@ -411,7 +413,7 @@ extract` of each cell, dummies included.
 
 The seven banks and the reference hold 421 of the core's extracted devices
 (45 a bank, dummies and switch fingers included), against 2,448 for the
-earlier tail bank, and the top holds 1,134 devices and 2,695 wiring
+earlier tail bank, and the top holds 1,192 devices and 3,121 wiring
 capacitors against 3,111 devices on 321,727 um2 (`signoff extract` of the
 layouts of the run of the results table). The `dac_steps` bench of that run
 (the bank cells extracted, fed by the bias, tails held at 0.2 V, Q code 3)
@@ -615,14 +617,20 @@ so `make signoff` runs it beside the other configurations and prints its
 output after theirs, from `build/signoff-logs/main.log`.
 
 On a fresh clone with an empty HOME, `.ci/run` (make venv, make test, make
-signoff) took 1236 s on eight cores at the commit "README: power-down
-figures at every corner, the tuning bench's length", the run
-of the results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
-`psrr_f0` as its only open item, and the five other configurations in
-`SIGNOFF PASS`. With the earlier tail bank drawn beside the core, whose
-extraction brought 2,448 devices and about 3,400 wiring capacitors into every
-whole-circuit run, `.ci/run` took 4555 s; the macro now holds 1,134 extracted
-devices. The `power` bench keeps its 5 ns step ceiling only around the supply
+signoff) took 1955 s on eight cores at the commit "Tests of the tuning
+bench's figure: its control block on a synthetic band-pass", the run of the
+results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
+`psrr_f0` as its only open item, and the six other configurations in
+`SIGNOFF PASS`. That is 155 s over the 30 minute aim. On the same machine a
+clean clone of the commit before the series resistor banks took 1762 s,
+against the 1217 s recorded for it on an earlier machine. The banks' 58
+devices and about 430 wiring capacitors make each whole-circuit run about
+10 % longer (`startup` 242 s against 219 s at tt, run side by side), and
+the crossings configuration adds two `tuning` runs. With the earlier tail
+bank drawn beside the core, whose extraction brought 2,448 devices and about
+3,400 wiring capacitors into every whole-circuit run, `.ci/run` took 4555 s;
+the macro now holds 1,192 extracted devices and 3,121 wiring capacitors.
+The `power` bench keeps its 5 ns step ceiling only around the supply
 ramp, the reset and each load edge, and 50 ns elsewhere: at tt its figure
 moved by 0.0001 uW and its ngspice time fell from 268 s to 145 s. The `tone`
 bench's step ceiling is 0.008 / f0, where 0.004 / f0 gave THD within 0.01 dB

@@ -126,8 +126,8 @@ block extracted, the circuit of the sign-off run).
 The table holds the figures of the seven configurations (`signoff run
 signoff/NAME.toml` for `salquad`, `salquad_core`, `salquad_bias`,
 `salquad_vcm`, `salquad_dac`, `salquad_top` and `salquad_crossings`) from `.ci/run` on a clean
-clone at the commit "README: power-down figures at every corner, the tuning
-bench's length", as printed by
+clone at the commit "Tests of the tuning bench's figure: its control block
+on a synthetic band-pass", as printed by
 `doc/datasheet_table.py` from their reports. Minimum and maximum are taken
 over the corners that each row simulates. The typical column is the tt
 figure, or the mean of the ten tt samples for `q_mismatch`. An "open" row
