@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.responses import (BenchError, CORE, PINS, TOP, core_lines, core_origin, dac_lines, split_instance,
-                               subckt_ports)
+from benches.responses import (BenchError, CORE, PINS, TOP, core_lines, core_origin, dac_lines, schematic_lines,
+                               split_instance, subckt_ports)
 from salquad import rawfile, thd
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -449,7 +449,7 @@ def capacitor_block(setting, folder, suffix):
 
     stem = setting.tag + f"capacitor{suffix}"
     lines = setting.lines(f"Salquad model: capacitor c{suffix} with its series resistor, {setting.label}")
-    lines += setting.support(None) + zero_lines(setting.netlist) + [
+    lines += setting.support(None) + schematic_lines(setting.netlist, ZERO_CELL, ZERO) + [
         f"XT o m cap_cmim {' '.join(capacitor[1])}",
         f"XR {' '.join(outer.get(port, net) for port, net in zip(ports, bank))} {ZERO_CELL}",
         "eh oh 0 vcm 0 1",
@@ -464,15 +464,6 @@ def capacitor_block(setting, folder, suffix):
     data = vectors(folder, f"{stem}.raw")
     impedance = at(data, "v(o)", CAP_FREQ) / at(data, "i(vh)", CAP_FREQ)
     return {f"cc{suffix}": -1 / (2 * math.pi * CAP_FREQ * impedance.imag), f"rs{suffix}": impedance.real}
-
-
-def zero_lines(netlist):
-    """The zero bank's schematic, unless the netlist already defines it."""
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == ZERO_CELL:
-            return []
-    return [f".include {ZERO}"]
 
 
 def core_capacitors(netlist):

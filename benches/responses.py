@@ -53,13 +53,18 @@ def header_lines(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}"]
 
 
-def dac_lines(netlist):
-    """The tail banks' schematic, unless the netlist already defines salquad_dac."""
+def schematic_lines(netlist, cell, schematic):
+    """An include of the cell's schematic, unless the netlist already defines the cell."""
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == "salquad_dac":
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == cell:
             return []
-    return [f".include {DAC}"]
+    return [f".include {schematic}"]
+
+
+def dac_lines(netlist):
+    """The tail banks' schematic, unless the netlist already defines salquad_dac."""
+    return schematic_lines(netlist, "salquad_dac", DAC)
 
 
 def support_lines(tail_used, netlist):

@@ -1,11 +1,11 @@
 * salquad_zero: series resistor of an integrating capacitor, scaled with the f0 code
 .subckt salquad_zero c vss vdd f0_0 f0_1 f0_2 f0_3 f0_4
 
-* the zero must lead by one phase at every code, because the mirror lag that it
-* cancels keeps its phase as the tails follow the code. the conductance is (code + 4)
-* units of 1/43 kohm: each strip is 5.2 kohm (8 units) and each switch about 3.5 % of
-* its leg, scaled alike. the fixed 4 units fit f0, which rises more slowly than the
-* tail current once the pairs leave weak inversion
+* the zero must advance the phase by one angle at every code, because the mirror
+* lag that it cancels keeps its phase as the tails follow the code. the conductance
+* is (code + 4) units of 1/43 kohm: each strip is 5.2 kohm (8 units) and each switch
+* about 3.5 % of its leg, scaled alike. the fixed 4 units fit f0, which rises more
+* slowly than the tail current once the pairs leave weak inversion
 
 * bit 0, 1 unit, eight strips in series
 XR0A c r0a vss rppd w=0.5u l=10u b=0

@@ -269,7 +269,7 @@ This finding came from a run at the crossings, not from a review.
      - Test or run, and status
    * - DR37
      - moderate
-     - At ff, 85 C with wcs passives the fixed series rppd leads more as f0 rises, and Q moves 11.4 % from 250 kHz to 1 MHz.
+     - At ff, 85 C with wcs passives the fixed series rppd advances the phase more as f0 rises, and Q moves 11.4 % from 250 kHz to 1 MHz.
      - A series bank of (code + 4) units.
      - Own row ``q_shift_crossing``, 2.00 % worst. Covered.
 

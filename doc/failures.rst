@@ -637,7 +637,7 @@ the extracted core without following its tail net, so that the bank
 switches on that net stayed out. The current follower then lost its bias
 diode, whose two terminals are its bias line and ``vdd``, and OTA_O the
 device whose gate and drain are on ``out``: the block runs gave a follower
-phase lead at 1 MHz and Gm_o of 0.05 uS, and ``model_f0`` gave no value
+phase advance at 1 MHz and Gm_o of 0.05 uS, and ``model_f0`` gave no value
 (``model``, tt, extracted). A device on the tail now belongs to the block
 unless it reaches a net that is neither the block's nor one of the core's
 named nets, which leaves out exactly the bank's switches. ``model_f0`` is
@@ -712,14 +712,40 @@ codes that span 250 kHz to 1 MHz: 11.39 % at 1.32 V and 11.33 % at 1.08 V
 extracted). The ``tuning`` bench had taken every Q against code 18, which
 sits at 857 kHz at these crossings, so it read 9.8 % and 9.4 %; it now takes
 Q against the code nearest 1 MHz at the corner. The circuit's cause was the
-fixed 2 kohm rppd under C1 and C2. Its zero near 13 MHz leads by a phase that
-grows with f0 along the codes, while the mirror lag that it cancels keeps its
+fixed 2 kohm rppd under C1 and C2. Its zero near 13 MHz advances the phase by an
+angle that grows with f0 along the codes, while the mirror lag that it cancels keeps its
 phase, because the mirror poles follow the tail current. At tt Q fell in
 proportion to f0, from 1.041 at code 1 to 0.970 at code 19, which puts Q
 without the zero at about 1.06 at every code, and wcs passives raise both R
 and C. The resistor is now a bank whose conductance is (code + 4) units, so
-that the lead keeps its phase over the codes. The shift fell to 1.87 % and
+that the zero's phase advance holds over the codes. The shift fell to 1.87 % and
 2.00 % at the two crossings and to 2.65 % at tt (same bench, every block
 extracted), and Q at code 18 moved from 0.973 to 0.974 at tt. The bank was
 first drawn with 1 um by 20 um strips, which took the top to 151,078 um2, over
 its 150,000 um2, and is now drawn with 0.5 um by 10 um strips.
+
+Risers of a lone strip too close on 0.5 um strips
+-------------------------------------------------
+
+With the resistor banks' strips narrowed to 0.5 um, the kit's DRC found six
+M2.b faults in the core (``signoff run signoff/salquad_core.toml --only
+drc,lvs``). A strip that is a whole leg (bit 3 and the two of bit 4) takes
+both of its ends up on Metal2, and on a 0.5 um strip the two risers, at a
+quarter and three quarters of its width, stood 0.05 um apart. The bottom end
+of such a strip now goes out on Metal1 into the gap on its right and rises
+there, 0.43 um from both neighbours; DRC and LVS then passed.
+
+Sign-off past the CI aim with the series resistor banks
+-------------------------------------------------------
+
+The first clean-clone ``.ci/run`` with the resistor banks took 2172 s, and a
+clean clone of the commit before them took 1762 s on the same machine, where
+1217 s had been recorded for it before. The banks' 58 devices and about 430
+wiring capacitors make each whole-circuit run about 10 % longer (``startup``
+242 s against 219 s, ``tuning`` 350 s against 306 s, tt, run side by side),
+and the new crossings configuration ran alone for 302 s on two cores after
+the whole filter's run. The ``tuning`` bench now solves its operating points
+with KLU (278 s against 415 s at tt, figures equal to five digits), and
+``make signoff`` runs the whole filter beside the other configurations. The
+next clean-clone run took 1955 s, still 155 s over the aim, and the item
+stands in ``signoff/pending``.

@@ -88,7 +88,7 @@ def chains(zero):
     assert len(sizes) == 1, "the zero bank's strips must be identical"
     legs = []
     for name in strips:
-        head, tail = elements[name]["nets"][:2]
+        head = elements[name]["nets"][0]
         if head == "c":
             legs.append([name])
         else:
@@ -141,7 +141,7 @@ def zero_bank(cell, zero, x, outer):
     missing = set(elements) - row.drawn - {name for leg in legs for name in leg}
     if missing:
         raise SystemExit(f"salquad_zero: no place for {', '.join(sorted(missing))}")
-    return pins, row.x
+    return pins
 
 
 def capacitors(core, zero):
@@ -157,12 +157,11 @@ def capacitors(core, zero):
         name, bank = banks[bottom]
         outer_nets = dict(zip(zero["ports"], bank["nets"]))
         x = 1.0 + i * (elements[cap]["w"] + 3.2)
-        bank_pins, _ = zero_bank(cell, zero, x, lambda net: outer_nets.get(net, f"{name}.{net}"))
-        pins += bank_pins
+        pins += zero_bank(cell, zero, x, lambda net: outer_nets.get(net, f"{name}.{net}"))
         drops += [(x + 8, 0, bottom), (x + 20, 0, top)]
         places.append((x, cap, top, bottom))
-    ports = sorted({net for _, _, net in pins if "." not in net and net not in {place[3] for place in places}})
-    ports += [place[2] for place in places]
+    # the banks' shared ports, vss among them, and the capacitors' top plates
+    ports = [net for port, net in outer_nets.items() if port != "c"] + [place[2] for place in places]
     _, _, (_, length) = chains(zero)
     tracks = route(cell, pins, ports, length + 1.5, drops, FAST)
 

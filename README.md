@@ -90,20 +90,11 @@ and the output pole moved from 16.4 to 16.3 MHz (slow_cold). The supply
 rejection at f0 fell from 33.25 dB to 28.45 dB at the worst corner (Design
 failures, "Supply rejection at f0 fell with the banks in the core").
 
-The series resistor banks, whose conductance follows the f0 code, hold Q
-within 3.69 % over the codes from 250 kHz to 1 MHz at every corner, where a
-fixed resistor let it move by 11.4 % at the fast, hot crossings (Design
-failures, "Q shift over the codes at the fast, hot crossings"). Against the
-macro with the fixed resistor (the commit "Failure notes for the planted
-Q-scale fault and OTA_O's dense stripes, unbuilt later-release parts in the
-pending list, schematic figures of the final circuit, one helper for the
-tone runs' files"), the gain at codes 10 and 28 moved from +0.91 and
--0.67 dB to +0.47 and -0.17 dB, THD at code 2 from -50.6 to -51.9 dBc, the
-noise at code 13 from 238.4 to 236.2 uVrms, and the trim error from 1.52 %
-to 2.20 % at fast_cold, where codes 13 and 14 now lie 5.2 % apart. The
-supply rejection at f0 (28.50 dB before) and THD at 30 mV (-35.56 dBc
-before) moved by under 0.1 dB, and f0, Q, THD at 10 mV, noise and power at
-the 1 MHz code by under 0.1 of their units.
+In the run of the table (every block extracted) the series resistor banks,
+whose conductance follows the f0 code, hold Q within 3.69 % over the codes
+from 250 kHz to 1 MHz at the five corners and within 2.00 % at the fast, hot
+crossings with wcs passives (Design failures, "Q shift over the codes at the
+fast, hot crossings").
 
 THD at Q code 0 and at 30 mV over the corners (`tone`; Q code 0 from
 `signoff sim signoff/salquad.toml tone --at amp=0.01 --at qcode=0` at the five
@@ -399,8 +390,10 @@ Every block of the analog top is drawn by a short gdstk script under
 share (a finger row, a tap strip, a track router for one row) are in
 `layout/pieces.py`. Each drawn block has a configuration of kind analog with
 the kit's DRC, an LVS match and one row of its own; the bank cells share
-`signoff/salquad_dac.toml`. The extracted device counts come from `signoff
-extract` of each cell, dummies included.
+`signoff/salquad_dac.toml`. Sizes, areas, LVS counts and extracted device
+counts (dummies included) come from the configurations' runs in the `.ci/run`
+named under "Running", the device counts from the extracted netlists in
+`build/signoff/NAME/netlists/`.
 
 | block | script | size (um) | area (um2) | LVS | extracted devices | own row, worst figure |
 |---|---|---|---|---|---|---|
@@ -414,8 +407,8 @@ extract` of each cell, dummies included.
 The seven banks and the reference hold 421 of the core's extracted devices
 (45 a bank, dummies and switch fingers included), against 2,448 for the
 earlier tail bank, and the top holds 1,192 devices and 3,121 wiring
-capacitors against 3,111 devices on 321,727 um2 (`signoff extract` of the
-layouts of the run of the results table). The `dac_steps` bench of that run
+capacitors against 3,111 devices on 321,727 um2 (the extracted netlists of
+the run of the results table). The `dac_steps` bench of that run
 (the bank cells extracted, fed by the bias, tails held at 0.2 V, Q code 3)
 prints each tail's ratio to OTA1's at code 18:
 
@@ -621,12 +614,9 @@ signoff) took 1955 s on eight cores at the commit "Tests of the tuning
 bench's figure: its control block on a synthetic band-pass", the run of the
 results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
 `psrr_f0` as its only open item, and the six other configurations in
-`SIGNOFF PASS`. That is 155 s over the 30 minute aim. On the same machine a
-clean clone of the commit before the series resistor banks took 1762 s,
-against the 1217 s recorded for it on an earlier machine. The banks' 58
-devices and about 430 wiring capacitors make each whole-circuit run about
-10 % longer (`startup` 242 s against 219 s at tt, run side by side), and
-the crossings configuration adds two `tuning` runs. With the earlier tail
+`SIGNOFF PASS`. That is 155 s over the 30 minute aim, and the item stands
+in `signoff/pending` (Design failures, "Sign-off past the CI aim with the
+series resistor banks"). With the earlier tail
 bank drawn beside the core, whose extraction brought 2,448 devices and about
 3,400 wiring capacitors into every whole-circuit run, `.ci/run` took 4555 s;
 the macro now holds 1,192 extracted devices and 3,121 wiring capacitors.

@@ -554,7 +554,7 @@ of the mirrors and of the drawn wiring at f0. On 1.65 uA a side the mirror
 poles of the first cut sat near 15 MHz, and the lag raised Q by some 30 %
 (Design failures, "Responses against equation (12)"). The mirror poles follow
 the tail current, so the lag keeps its phase over the f0 codes, while a fixed
-resistor's zero leads in proportion to f0: with a fixed 1.98 kohm, Q moved by
+resistor's zero advances the phase in proportion to f0: with a fixed 1.98 kohm, Q moved by
 11.4 % from 250 kHz to 1 MHz at ff and 85 C with wcs passives (Design review,
 DR37). The resistor is therefore a bank of 0.5 um by 10 um rppd strips and
 NMOS switches whose conductance is (code + 4) units of 1/43 kohm, 1.95 kohm
