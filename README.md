@@ -614,7 +614,11 @@ signoff) took 1955 s on eight cores at the commit "Tests of the tuning
 bench's figure: its control block on a synthetic band-pass", the run of the
 results table: `signoff/salquad.toml` ended in `SIGNOFF OPEN`, with
 `psrr_f0` as its only open item, and the six other configurations in
-`SIGNOFF PASS`. That is 155 s over the 30 minute aim, and the item stands
+`SIGNOFF PASS`. That is 155 s over the 30 minute aim; a later clean clone
+of the same circuit, at the commit "Review of the series resistor change:
+one helper for a schematic the netlist may hold, a simpler capacitor cell,
+notes for the strip risers and the CI time, the CI time in the pending
+list", took 2115 s with the same figures. The item stands
 in `signoff/pending` (Design failures, "Sign-off past the CI aim with the
 series resistor banks"). With the earlier tail
 bank drawn beside the core, whose extraction brought 2,448 devices and about
